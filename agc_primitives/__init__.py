@@ -1,0 +1,1 @@
+"""Matched SKY130 analog layout primitives from placement strings."""

@@ -1,0 +1,173 @@
+"""Unit devices and tap rings, drawn as boxes in nm."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from agc_primitives import tech
+
+
+def snap_up(value):
+    return -(-value // tech.GRID) * tech.GRID
+
+
+def snap_down(value):
+    return (value // tech.GRID) * tech.GRID
+
+
+@dataclass
+class Shapes:
+    boxes: dict = field(default_factory=dict)
+    texts: list = field(default_factory=list)
+
+    def add(self, layer, left, bottom, right, top):
+        self.boxes.setdefault(layer, []).append(db.Box(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        self.texts.append((layer, text, x, y))
+
+    def cut_column(self, layer, x, bottom, top, size, space):
+        """Square cuts centred on x, as many as fit between bottom and top."""
+        pitch = size + space
+        count = max(1, (top - bottom - size) // pitch + 1)
+        span = (count - 1) * pitch + size
+        start = snap_down(bottom + (top - bottom - span) // 2)
+        half = size // 2
+        for index in range(count):
+            y = start + index * pitch
+            self.add(layer, x - half, y, x + half, y + size)
+        return start, start + span
+
+    def cut_row(self, layer, y, left, right, size, space):
+        pitch = size + space
+        count = max(1, (right - left - size) // pitch + 1)
+        span = (count - 1) * pitch + size
+        start = snap_down(left + (right - left - span) // 2)
+        half = size // 2
+        for index in range(count):
+            x = start + index * pitch
+            self.add(layer, x, y - half, x + size, y + half)
+
+
+# met1 straps enclose mcon by 60 nm on both long sides
+STRAP_HALF = 145
+
+
+@dataclass(frozen=True)
+class MosUnit:
+    """One single-finger transistor: gate vertical, source left, drain right."""
+
+    w: int
+    l: int
+
+    @property
+    def contact_offset(self):
+        # Keeps the drain strap one met1 space clear of the gate strap.
+        return snap_up(max(2 * STRAP_HALF + tech.MET1_SPACE, self.l // 2 + tech.LICON_GATE + tech.LICON // 2 + 5))
+
+    @property
+    def diff_half(self):
+        return self.contact_offset + tech.LICON // 2 + tech.DIFF_LICON
+
+    @property
+    def pitch(self):
+        return 2 * self.diff_half + snap_up(tech.DIFF_SPACE + 30)
+
+    @property
+    def gate_contact_y(self):
+        return self.w + 320
+
+    @property
+    def poly_top(self):
+        return self.gate_contact_y + tech.LICON // 2 + 80
+
+    @property
+    def gate_left(self):
+        return -snap_down(self.l // 2)
+
+    def strap_x(self, terminal):
+        return {"s": -self.contact_offset, "g": 0, "d": self.contact_offset}[terminal]
+
+    def strap_end(self, terminal):
+        """The y where the terminal's met1 strap leaves the device."""
+        if terminal == "g":
+            return self.gate_contact_y - tech.MCON // 2 - tech.MET1_MCON_END
+        bottom, top = self.contact_span()
+        return top + 40 if terminal == "s" else bottom - 40
+
+    def contact_span(self):
+        pitch = tech.LICON + tech.LICON_SPACE
+        count = max(1, (self.w - 2 * tech.DIFF_LICON - tech.LICON) // pitch + 1)
+        span = (count - 1) * pitch + tech.LICON
+        start = snap_down((self.w - span) // 2)
+        return start - tech.LI_LICON, start + span + tech.LI_LICON
+
+    def draw(self, shapes, x0, y0):
+        """Diffusion, gate and contacts; the met1 straps are drawn by the tiler."""
+        half = self.diff_half
+        shapes.add("diff", x0 - half, y0, x0 + half, y0 + self.w)
+
+        left = x0 + self.gate_left
+        shapes.add("poly", left, y0 - tech.POLY_ENDCAP, left + self.l, y0 + self.poly_top)
+
+        yc = y0 + self.gate_contact_y
+        half_cut = tech.LICON // 2
+        shapes.add("licon", x0 - half_cut, yc - half_cut, x0 + half_cut, yc + half_cut)
+        grow = half_cut + tech.NPC_LICON
+        shapes.add("npc", x0 - grow, yc - grow, x0 + grow, yc + grow)
+        shapes.add("li", x0 - half_cut, yc - half_cut - tech.LI_LICON, x0 + half_cut, yc + half_cut + tech.LI_LICON)
+        shapes.add("mcon", x0 - half_cut, yc - half_cut, x0 + half_cut, yc + half_cut)
+
+        li_bottom, li_top = self.contact_span()
+        for terminal in ("s", "d"):
+            xc = x0 + self.strap_x(terminal)
+            shapes.cut_column("licon", xc, y0 + tech.DIFF_LICON, y0 + self.w - tech.DIFF_LICON,
+                              tech.LICON, tech.LICON_SPACE)
+            shapes.add("li", xc - half_cut, y0 + li_bottom, xc + half_cut, y0 + li_top)
+            shapes.cut_column("mcon", xc, y0 + li_bottom, y0 + li_top, tech.MCON, tech.MCON_SPACE)
+
+
+RING_TAP = 410
+RING_METAL = 330
+RING_CUT_CLEAR = RING_TAP + tech.LICON
+
+
+def draw_ring(shapes, kind, left, bottom, right, top):
+    """A closed tap ring whose inner edge is the given box."""
+    outer = (left - RING_TAP, bottom - RING_TAP, right + RING_TAP, top + RING_TAP)
+    sides = [
+        (outer[0], outer[1], outer[2], bottom),
+        (outer[0], top, outer[2], outer[3]),
+        (outer[0], bottom, left, top),
+        (right, bottom, outer[2], top),
+    ]
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    inset = (RING_TAP - RING_METAL) // 2
+    for side in sides:
+        shapes.add("tap", *side)
+        grow = tech.IMPLANT_DIFF
+        shapes.add(implant, side[0] - grow, side[1] - grow, side[2] + grow, side[3] + grow)
+
+    metal_sides = [
+        (outer[0] + inset, outer[1] + inset, outer[2] - inset, bottom - inset),
+        (outer[0] + inset, top + inset, outer[2] - inset, outer[3] - inset),
+        (outer[0] + inset, bottom - inset, left - inset, top + inset),
+        (right + inset, bottom - inset, outer[2] - inset, top + inset),
+    ]
+    for side in metal_sides:
+        shapes.add("li", *side)
+        shapes.add("met1", *side)
+
+    # cuts along each side, clear of the corners
+    mid = RING_TAP // 2
+    for y in (outer[1] + mid, outer[3] - mid):
+        shapes.cut_row("licon", y, outer[0] + RING_CUT_CLEAR, outer[2] - RING_CUT_CLEAR, tech.LICON, tech.LICON_SPACE)
+        shapes.cut_row("mcon", y, outer[0] + RING_CUT_CLEAR, outer[2] - RING_CUT_CLEAR, tech.MCON, tech.MCON_SPACE)
+    for x in (outer[0] + mid, outer[2] - mid):
+        shapes.cut_column("licon", x, outer[1] + RING_CUT_CLEAR, outer[3] - RING_CUT_CLEAR, tech.LICON, tech.LICON_SPACE)
+        shapes.cut_column("mcon", x, outer[1] + RING_CUT_CLEAR, outer[3] - RING_CUT_CLEAR, tech.MCON, tech.MCON_SPACE)
+
+    if kind == "ntap":
+        grow = tech.NWELL_DIFF
+        shapes.add("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    return outer

@@ -1,0 +1,30 @@
+name = "bad_dummy_label"
+kind = "pair"
+placement = "DABBAD/DBAABD"
+
+[unit]
+device = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5
+
+[device.A]
+d = "DA"
+g = "GA"
+s = "S"
+
+[device.B]
+d = "DB"
+g = "GB"
+s = "S"
+
+[device.D]
+d = "DD"
+g = "GD"
+s = "S"
+
+[dummy]
+net = "VSS"
+
+[ring]
+kind = "ptap"
+net = "VSS"

@@ -1,0 +1,25 @@
+name = "bad_empty_row"
+kind = "pair"
+placement = "DABD//DABD"
+
+[unit]
+device = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5
+
+[device.A]
+d = "DA"
+g = "GA"
+s = "S"
+
+[device.B]
+d = "DB"
+g = "GB"
+s = "S"
+
+[dummy]
+net = "VSS"
+
+[ring]
+kind = "ptap"
+net = "VSS"

@@ -1,0 +1,25 @@
+name = "bad_off_grid_l"
+kind = "pair"
+placement = "DABBAD/DBAABD"
+
+[unit]
+device = "nfet_01v8_lvt"
+w = 2.0
+l = 0.5025
+
+[device.A]
+d = "DA"
+g = "GA"
+s = "S"
+
+[device.B]
+d = "DB"
+g = "GB"
+s = "S"
+
+[dummy]
+net = "VSS"
+
+[ring]
+kind = "ptap"
+net = "VSS"

@@ -1,0 +1,25 @@
+name = "bad_spec_min_l"
+kind = "pair"
+placement = "DABBAD/DBAABD"
+
+[unit]
+device = "nfet_01v8_lvt"
+w = 2.0
+l = 0.2
+
+[device.A]
+d = "DA"
+g = "GA"
+s = "S"
+
+[device.B]
+d = "DB"
+g = "GB"
+s = "S"
+
+[dummy]
+net = "VSS"
+
+[ring]
+kind = "ptap"
+net = "VSS"

@@ -1,0 +1,123 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from agc_primitives.placement import Device, RecordError, Ring, Unit, load_cells, load_record
+
+RECORDS = Path(__file__).parent / "cases" / "records"
+
+REFUSED = [
+    ("missing", "no such record file"),
+    ("bad_toml_syntax", "invalid TOML"),
+    ("bad_missing_key", "missing key 'unit.l'"),
+    ("bad_unknown_key", "unknown key 'unit.m'"),
+    ("bad_wrong_type", "'unit.w' must be a number, not a string"),
+    ("bad_unknown_kind", "unknown kind 'spiral'"),
+    ("bad_empty_placement", "empty placement"),
+    ("bad_empty_row", "row 2: empty row"),
+    ("bad_unequal_rows", "row 2: 4 units, but row 1 has 6"),
+    ("bad_unknown_character", "row 2, column 4: unknown character 'x'"),
+    ("bad_undefined_label", "row 2, column 4: device C has no [device.C] table"),
+    ("bad_unused_device", "[device.C] has no units in the placement"),
+    ("bad_dummy_label", "D is the dummy label"),
+    ("bad_net_name", "'device.A.d' = 'D A' is not a net name"),
+    ("bad_no_dummy_start", "row 2, column 1: row does not start with a dummy"),
+    ("bad_no_dummy_end", "row 2, column 6: row does not end with a dummy"),
+    ("bad_kit_min_w", "'unit.w' = 0.4 um is below the kit minimum of 0.42 um"),
+    ("bad_kit_min_l", "'unit.l' = 0.1 um is below the kit minimum of 0.15 um"),
+    ("bad_kit_min_l_pfet", "'unit.l' = 0.3 um is below the kit minimum of 0.35 um for pfet_01v8_lvt"),
+    ("bad_spec_min_l", "'unit.l' = 0.2 um is below the specification minimum of 0.35 um"),
+    ("bad_unknown_device", "unknown device 'nokit_fet'"),
+    ("bad_off_grid_w", "'unit.w' = 2.002 um is off the 5 nm manufacturing grid"),
+    ("bad_off_grid_l", "'unit.l' = 0.5025 um is off the 5 nm manufacturing grid"),
+    ("bad_off_grid_ring", "'ring.width' = 10.001 um is off the 5 nm manufacturing grid"),
+    ("bad_ring_mismatch", "ring kind 'ntap' does not suit nfet_01v8_lvt"),
+    ("bad_ring_mismatch_pfet", "ring kind 'ptap' does not suit pfet_01v8_lvt"),
+    ("bad_unknown_ring_kind", "unknown ring kind 'nokit_tap'"),
+    ("bad_tapring_zero_width", "'ring.width' = 0 um must be positive"),
+    ("bad_tapring_negative_height", "'ring.height' = -2.0 um must be positive"),
+    ("bad_tapring_placement", "unknown key 'placement'"),
+]
+
+
+@pytest.mark.parametrize("case, message", REFUSED, ids=[case for case, _ in REFUSED])
+def test_refused(case, message):
+    path = RECORDS / f"{case}.toml"
+    assert path.exists() == (case != "missing")
+
+    with pytest.raises(RecordError) as caught:
+        load_record(path)
+
+    text = str(caught.value)
+    assert "\n" not in text
+    assert text.startswith(f"{path}: {message}")
+
+
+def test_pair_parses():
+    record = load_record(RECORDS / "good_pair_n_2x6.toml")
+
+    assert record.name == "good_pair_n_2x6"
+    assert record.kind == "pair"
+    assert record.rows == ["DABBAD", "DBAABD"]
+    assert record.unit == Unit("nfet_01v8_lvt", 2.0, 0.5)
+    assert record.unit.model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert record.devices == {"A": Device("DA", "GA", "S"), "B": Device("DB", "GB", "S")}
+    assert record.dummy_net == "VSS"
+    assert record.ring == Ring("ptap", "VSS")
+
+
+def test_sites_count_from_bottom_left():
+    record = load_record(RECORDS / "good_pair_n_2x6.toml")
+    sites = record.sites()
+
+    assert len(sites) == 12
+    assert (sites[1].label, sites[1].row, sites[1].column) == ("A", 1, 2)
+    assert (sites[7].label, sites[7].row, sites[7].column) == ("B", 2, 2)
+    assert sites[0].is_dummy and not sites[1].is_dummy
+
+
+def test_name_defaults_to_stem():
+    record = load_record(RECORDS / "good_pair_p.toml")
+
+    assert record.name == "good_pair_p"
+    assert record.unit.polarity == "p"
+    assert record.ring == Ring("ntap", "VDD")
+
+
+def test_tapring_parses():
+    record = load_record(RECORDS / "good_tapring.toml")
+
+    assert record.kind == "tapring"
+    assert record.ring == Ring("ptap", "VSS", 10.0, 6.5)
+    assert record.rows == [] and record.unit is None and record.devices == {} and record.dummy_net is None
+
+
+def test_cells_load_sorted(tmp_path):
+    for case in ("good_tapring", "good_pair_p", "good_pair_n_2x6"):
+        shutil.copy(RECORDS / f"{case}.toml", tmp_path)
+
+    names = [record.name for record in load_cells(tmp_path)]
+
+    assert names == ["good_pair_n_2x6", "good_pair_p", "good_tapring"]
+
+
+def test_cells_refuse_one_bad_record(tmp_path):
+    for case in ("good_pair_n_2x6", "bad_empty_row", "good_tapring"):
+        shutil.copy(RECORDS / f"{case}.toml", tmp_path)
+
+    with pytest.raises(RecordError, match="bad_empty_row.toml: row 2: empty row"):
+        load_cells(tmp_path)
+
+
+def test_cells_refuse_repeated_name(tmp_path):
+    shutil.copy(RECORDS / "good_pair_n_2x6.toml", tmp_path / "first.toml")
+    shutil.copy(RECORDS / "good_pair_n_2x6.toml", tmp_path / "second.toml")
+
+    with pytest.raises(RecordError, match="second.toml: name 'good_pair_n_2x6' is already used"):
+        load_cells(tmp_path)
+
+
+def test_cells_refuse_missing_folder(tmp_path):
+    with pytest.raises(RecordError, match="no such cells folder"):
+        load_cells(tmp_path / "cells")

@@ -1,0 +1,57 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from agc_primitives import tech, tiler
+from agc_primitives.netlister import ports
+from agc_primitives.placement import load_cells, load_record
+
+CELLS = load_cells(Path(__file__).parent.parent / "cells")
+RECORDS = Path(__file__).parent / "cases" / "records"
+CUTS = {"licon": tech.LICON, "mcon": tech.MCON, "via1": tech.VIA1, "via2": tech.VIA2}
+
+
+def region(layout, name):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+
+
+@pytest.mark.parametrize("record", CELLS, ids=[record.name for record in CELLS])
+def test_every_vertex_on_grid(record):
+    layout = tiler.draw(record)
+    for index in layout.layer_indices():
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                continue
+            for point in shape.polygon.each_point_hull():
+                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0
+
+
+@pytest.mark.parametrize("record", CELLS, ids=[record.name for record in CELLS])
+def test_one_top_cell_with_every_port_labelled(record):
+    layout = tiler.draw(record)
+    assert [cell.name for cell in layout.top_cells()] == [record.name]
+    texts = set()
+    for name in ("met1_label", "met2_label", "met3_label"):
+        for shape in layout.top_cell().shapes(layout.layer(*tech.LAYERS[name])).each():
+            texts.add(shape.text.string)
+    assert texts == set(ports(record))
+
+
+@pytest.mark.parametrize("record", CELLS, ids=[record.name for record in CELLS])
+def test_cuts_stay_square(record):
+    layout = tiler.draw(record)
+    for name, size in CUTS.items():
+        for polygon in region(layout, name).each():
+            box = polygon.bbox()
+            assert polygon.is_box() and box.width() == size and box.height() == size, name
+
+
+def test_one_gate_per_unit_with_the_record_size():
+    record = load_record(RECORDS / "good_pair_n_2x6.toml")
+    layout = tiler.draw(record)
+    gates = (region(layout, "poly") & region(layout, "diff")).merged()
+    assert gates.count() == sum(len(row) for row in record.rows)
+    for gate in gates.each():
+        assert gate.bbox().width() == round(record.unit.l * 1000)
+        assert gate.bbox().height() == round(record.unit.w * 1000)

@@ -1,0 +1,76 @@
+# dae_agc_primitives
+
+A Python library (`agc_primitives`) that compiles matched SKY130 layout primitives from placement strings, and the blocks of a receiver IF strip built from them. The first block will be a forward-AGC IF stage, a MOS port of the circuit in "Design of an IF Amplifier with Low Noise and Wide AGC Range" (section IV.2).
+
+Each primitive is one placement record under `cells/`. The tiler draws it into GDS with klayout.db and the netlister writes its SPICE subcircuit, both from the same record, so LVS between the two checks the tiler against the netlister. Our own structure check then reads the written GDS and refuses a cell whose guard ring is open or missing, whose rows do not end in dummies, or whose matched devices do not share a centroid within one grid step (5 nm).
+
+## Fresh machine
+
+The main job builds every layout and netlist from source, runs the structure check and signs off:
+
+    make
+
+The tests:
+
+    make test
+
+Both need Python 3.11 with the packages in `pyproject.toml` (klayout, numpy, jinja2, and pytest for the tests). `.ci/run` installs them into `.venv` and runs both commands, as CI does.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction, the specification's benches and the faults |
+| KLayout's Python module (`klayout.db`) | drawing the layouts |
+| sky130A in `$PDK_ROOT` | the kit's devices, rules and models |
+
+`make` runs `signoff run signoff/agc_stage.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list (`signoff/pending`), which CI prints at the end of every run.
+
+Every package named in the requirements is served, so none is replaced. scipy is not a dependency yet, because nothing imports it before the sizing code.
+
+## Placement records
+
+A record holds the placement string, the unit device, a table for each device label, the dummy net and the guard ring. The string lists rows from bottom to top, separated by `/`. Each character is one unit, `D` is a dummy and every other capital letter names a device. The common-centroid pair with two rows of six units looks like this:
+
+```toml
+placement = "DABBAD/DBAABD"
+kind = "pair"
+
+[unit]
+device = "pfet_01v8_lvt"   # or nfet_01v8_lvt
+w = 2.0                    # um, per unit
+l = 0.5
+
+[device.A]
+d = "DA"
+g = "GA"
+s = "S"
+
+[device.B]
+d = "DB"
+g = "GB"
+s = "S"
+
+[dummy]
+net = "VDD"                # gate, source and drain of every dummy
+
+[ring]
+kind = "ntap"              # ptap for NMOS, ntap (n+ ring on the n-well) for PMOS
+net = "VDD"                # also the body of every unit
+```
+
+A tap ring alone is a record of kind `tapring` with a `[ring]` table that also gives the inner box (`width`, `height` in um). Units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm grid. A bad record is refused with one line that names the file, the row and the column, and nothing is written.
+
+## Layout
+
+Every unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. Each track is a met2 line of one net. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. Every port is labelled on metal in the top cell.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `agc_primitives/` | placement records and their parser, device table, layers and rules, units, tiler, netlister, structure check, build command |
+| `cells/` | placement records, one per primitive size |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, with `cases/` for our own inputs and `faults/` for the planted test bugs |
+| `build/` | everything generated, never committed |
