@@ -1,5 +1,5 @@
 kind = "pair"
-placement = "DAABBD/DBBAAD/DAABBD"
+placement = "DABBAD/DBAABD/DABBAD"
 
 [unit]
 device = "pfet_01v8_lvt"
