@@ -28,25 +28,24 @@ class Shapes:
 
     def cut_column(self, layer, x, bottom, top, size, space):
         """Square cuts centred on x, as many as fit between bottom and top."""
-        pitch = size + space
-        count = max(1, (top - bottom - size) // pitch + 1)
-        span = (count - 1) * pitch + size
-        start = snap_down(bottom + (top - bottom - span) // 2)
-        half = size // 2
-        for index in range(count):
-            y = start + index * pitch
-            self.add(layer, x - half, y, x + half, y + size)
-        return start, start + span
+        return self.cut_line(layer, x, bottom, top, size, space, vertical=True)
 
     def cut_row(self, layer, y, left, right, size, space):
+        return self.cut_line(layer, y, left, right, size, space, vertical=False)
+
+    def cut_line(self, layer, centre, start, end, size, space, vertical):
         pitch = size + space
-        count = max(1, (right - left - size) // pitch + 1)
+        count = max(1, (end - start - size) // pitch + 1)
         span = (count - 1) * pitch + size
-        start = snap_down(left + (right - left - span) // 2)
+        first = snap_down(start + (end - start - span) // 2)
         half = size // 2
         for index in range(count):
-            x = start + index * pitch
-            self.add(layer, x, y - half, x + size, y + half)
+            along = first + index * pitch
+            if vertical:
+                self.add(layer, centre - half, along, centre + half, along + size)
+            else:
+                self.add(layer, along, centre - half, along + size, centre + half)
+        return first, first + span
 
 
 # met1 straps enclose mcon by 60 nm on both long sides
