@@ -50,6 +50,20 @@ class Mos:
 
 
 @dataclass
+class Segment:
+    first: int
+    second: int
+    x: Fraction
+    y: Fraction
+    bottom: Fraction
+    top: Fraction
+
+    @property
+    def is_dummy(self) -> bool:
+        return self.first == self.second
+
+
+@dataclass
 class Group:
     name: str
     x: Fraction
@@ -137,18 +151,21 @@ def ring_problem(layout: db.Layout, top: db.Cell) -> str | None:
     if tap.is_empty():
         return f"{RING_PROBLEM} (no tap)"
 
-    holes = [
-        db.Region(db.Polygon(list(polygon.each_point_hole(index))))
-        for polygon in tap.each()
-        for index in range(polygon.holes())
-    ]
-    if not holes:
+    # body ties across the ring split its inside into several holes
+    rings = []
+    for polygon in tap.each():
+        holes = db.Region()
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+        if not holes.is_empty():
+            rings.append(holes)
+    if not rings:
         return f"{RING_PROBLEM} (the tap encloses nothing)"
 
-    diff = region(layout, top, "diff").merged()
-    outside = min(diff.not_inside(hole).count() for hole in holes)
+    devices = (region(layout, top, "diff") + (region(layout, top, "poly") & region(layout, top, "poly_res"))).merged()
+    outside = min(devices.not_inside(holes).count() for holes in rings)
     if outside:
-        return f"{RING_PROBLEM} ({outside} diff shapes outside the ring)"
+        return f"{RING_PROBLEM} ({outside} device shapes outside the ring)"
     return None
 
 
@@ -156,6 +173,15 @@ def extract(layout: db.Layout, top: db.Cell) -> tuple[list[Mos], dict[int, str]]
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in CONDUCTORS}
     texts = {metal: l2n.make_text_layer(layout.layer(*LAYERS[text]), text) for metal, text in LABELS.items()}
+
+    # resistor bodies, cut out of the poly that conducts
+    marker = l2n.make_layer(layout.layer(*LAYERS["poly_res"]), "poly_res")
+    layers["body"] = layers["poly"] & marker
+    layers["poly"] = layers["poly"] - marker
+    l2n.register(layers["body"], "body")
+    l2n.register(layers["poly"], "poly_wire")
+    resistor = db.DeviceExtractorResistor("RES", 1.0)
+    l2n.extract_devices(resistor, {"R": layers["body"], "C": layers["poly"]})
 
     # gates and their source and drain
     layers["gate"] = layers["diff"] & layers["poly"]
@@ -176,6 +202,7 @@ def extract(layout: db.Layout, top: db.Cell) -> tuple[list[Mos], dict[int, str]]
 
     # the extractor reports a gate it ignores, the log only warns of it
     errors = [error.message for error in extractor.each_error()]
+    errors += [error.message for error in resistor.each_error()]
     errors += [entry.message for entry in l2n.each_log_entry() if entry.severity == db.Severity.Error]
     errors = list(dict.fromkeys(errors))
     if errors:
@@ -186,19 +213,44 @@ def extract(layout: db.Layout, top: db.Cell) -> tuple[list[Mos], dict[int, str]]
     if circuit is None:
         return [], {}
     gates = list((region(layout, top, "diff") & region(layout, top, "poly")).merged().each())
-    devices = [channel(device, gates, layout.dbu) for device in circuit.each_device()]
+    bodies = list((region(layout, top, "poly") & region(layout, top, "poly_res")).merged().each())
+    devices = []
+    for device in circuit.each_device():
+        if device.device_class().name == "RES":
+            devices.append(segment(device, bodies, layout.dbu))
+        else:
+            devices.append(channel(device, gates, layout.dbu))
     names = {net.cluster_id: net.expanded_name() for net in circuit.each_net()}
     return devices, names
 
 
-def channel(device: db.Device, gates: list[db.Polygon], dbu: float) -> Mos:
-    # The extractor places each device at the centre of its gate box, rounded to the database unit.
+def shape_of(device: db.Device, shapes: list[db.Polygon], dbu: float, what: str) -> db.Box:
+    # The extractor places each device at the centre of its shape's box, rounded to the database unit.
     where = device.trans.disp
     point = db.Point(round(where.x / dbu), round(where.y / dbu))
-    boxes = [gate.bbox() for gate in gates if gate.bbox().contains(point)]
+    boxes = [shape.bbox() for shape in shapes if shape.bbox().contains(point)]
     if len(boxes) != 1:
-        raise CheckError(f"extraction failed (device {device.expanded_name()} has no single gate shape)")
-    box = boxes[0]
+        raise CheckError(f"extraction failed (device {device.expanded_name()} has no single {what} shape)")
+    return boxes[0]
+
+
+def segment(device: db.Device, bodies: list[db.Polygon], dbu: float) -> "Segment":
+    box = shape_of(device, bodies, dbu, "resistor body")
+    nets = [device.net_for_terminal(terminal) for terminal in ("A", "B")]
+    if None in nets:
+        raise CheckError(f"extraction failed (resistor {device.expanded_name()} has an unconnected end)")
+    nm = Fraction(repr(dbu)) * 1000
+    return Segment(
+        *(net.cluster_id for net in nets),
+        x=Fraction(box.left + box.right, 2) * nm,
+        y=Fraction(box.bottom + box.top, 2) * nm,
+        bottom=box.bottom * nm,
+        top=box.top * nm,
+    )
+
+
+def channel(device: db.Device, gates: list[db.Polygon], dbu: float) -> Mos:
+    box = shape_of(device, gates, dbu, "gate")
 
     nets = [device.net_for_terminal(terminal) for terminal in ("G", "S", "D")]
     if None in nets:
@@ -235,6 +287,45 @@ def end_problems(rows: list[list[Mos]]) -> list[str]:
     return problems
 
 
+def resistor_groups(segments: list[Segment], names: dict[int, str]) -> list[Group]:
+    """Segments joined through unlabelled nets form one series chain; chains with the same labelled ends are one device."""
+    live = [segment for segment in segments if not segment.is_dummy]
+    owner = list(range(len(live)))
+
+    def root(index):
+        while owner[index] != index:
+            owner[index] = owner[owner[index]]
+            index = owner[index]
+        return index
+
+    def labelled(net):
+        return not names.get(net, "$").startswith("$")
+
+    first_on = {}
+    for index, segment in enumerate(live):
+        for net in (segment.first, segment.second):
+            if labelled(net):
+                continue
+            if net in first_on:
+                owner[root(index)] = root(first_on[net])
+            else:
+                first_on[net] = index
+
+    ends = {}
+    for index, segment in enumerate(live):
+        ends.setdefault(root(index), set()).update(net for net in (segment.first, segment.second) if labelled(net))
+    members = {}
+    for index, segment in enumerate(live):
+        members.setdefault(frozenset(ends[root(index)]), []).append(segment)
+
+    groups = []
+    for nets, group in members.items():
+        name = "/".join(sorted(names[net] for net in nets)) or "unlabelled chain"
+        count = len(group)
+        groups.append(Group(name, sum(item.x for item in group) / count, sum(item.y for item in group) / count))
+    return sorted(groups, key=lambda group: group.name)
+
+
 def groups_of(devices: list[Mos], names: dict[int, str]) -> list[Group]:
     members = {}
     for device in devices:
@@ -244,16 +335,17 @@ def groups_of(devices: list[Mos], names: dict[int, str]) -> list[Group]:
     def net_name(net):
         return names.get(net, "") or f"${net}"
 
-    # a gate net shared by two groups gets its source and drain in the name
+    # groups that share a gate (a mirror) are named by the nets they do not all share
     gate_count = {}
     for gate, _ in members:
         gate_count[gate] = gate_count.get(gate, 0) + 1
+    common = frozenset.intersection(*(terminals for _, terminals in members)) if members else frozenset()
 
     groups = []
     for (gate, terminals), group in members.items():
         name = net_name(gate)
         if gate_count[gate] > 1:
-            name += " (" + ", ".join(sorted(net_name(net) for net in terminals)) + ")"
+            name = "/".join(sorted(net_name(net) for net in terminals - common)) or name
         count = len(group)
         groups.append(Group(name, sum(item.x for item in group) / count, sum(item.y for item in group) / count))
     return sorted(groups, key=lambda group: group.name)
@@ -300,7 +392,9 @@ def check_gds(path) -> Result:
     result.dummies = sum(device.is_dummy for device in devices)
     result.problems.extend(end_problems(rows))
 
-    groups = groups_of(devices, names)
+    transistors = [device for device in devices if isinstance(device, Mos)]
+    segments = [device for device in devices if isinstance(device, Segment)]
+    groups = groups_of(transistors, names) + resistor_groups(segments, names)
     result.centroids = {group.name: (float(group.x), float(group.y)) for group in groups}
     result.offsets, result.worst = centroid_offsets(groups)
     if result.worst is not None and not result.worst.passed:

@@ -19,7 +19,7 @@ _SUBCIRCUIT = _ENVIRONMENT.from_string(
     """\
 .subckt {{ name }} {{ ports | join(" ") }}
 {% for instance in instances %}
-{{ instance.name }} {{ instance.pins | join(" ") }} {{ instance.model }} w={{ instance.w }} l={{ instance.l }}
+{{ instance.name }} {{ instance.pins | join(" ") }} {{ instance.model }} {{ instance.sizes }}
 {% endfor %}
 .ends {{ name }}
 """
@@ -29,10 +29,9 @@ _SUBCIRCUIT = _ENVIRONMENT.from_string(
 @dataclass(frozen=True)
 class Instance:
     name: str
-    pins: tuple[str, str, str, str]
+    pins: tuple[str, ...]
     model: str
-    w: str
-    l: str
+    sizes: str
 
 
 def format_um(value: float) -> str:
@@ -43,27 +42,30 @@ def ports(record: Record) -> list[str]:
     nets = {record.ring.net}
     if record.dummy_net is not None:
         nets.add(record.dummy_net)
+    pins = ("p", "n") if record.is_resistor else ("d", "g", "s")
     for device in record.devices.values():
-        nets.update((device.d, device.g, device.s))
+        nets.update(getattr(device, pin) for pin in pins)
     return sorted(nets)
 
 
 def instances(record: Record) -> list[Instance]:
-    if not record.is_mos:
+    if not (record.is_mos or record.is_resistor):
         return []
 
+    # the ring net is every unit's body
     body = record.ring.net
-    w = format_um(record.unit.w)
     l = format_um(record.unit.l)
+    if record.is_resistor:
+        terminals, sizes = ("r0", "r1"), f"l={l}"
+    else:
+        terminals, sizes = ("d", "g", "s"), f"w={format_um(record.unit.w)} l={l}"
+
+    nets = record.unit_nets()
     result = []
     for site in record.sites():
-        if site.is_dummy:
-            pins = (record.dummy_net, record.dummy_net, record.dummy_net, body)
-        else:
-            device = record.devices[site.label]
-            pins = (device.d, device.g, device.s, body)
+        pins = tuple(nets[(site.row, site.column)][terminal] for terminal in terminals) + (body,)
         name = f"X{site.label}_{site.row}_{site.column}"
-        result.append(Instance(name, pins, record.unit.model, w, l))
+        result.append(Instance(name, pins, record.unit.model, sizes))
     return result
 
 

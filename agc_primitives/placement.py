@@ -9,10 +9,18 @@ from pathlib import Path
 from typing import NoReturn
 
 from agc_primitives import tech
-from agc_primitives.devices import DEVICES, RING_FOR_POLARITY, RING_KINDS, SPEC_MIN_L, SPEC_MIN_W
+from agc_primitives.devices import (
+    CONNECTIONS,
+    DEVICES,
+    RESISTORS,
+    RING_FOR_POLARITY,
+    RING_KINDS,
+    SPEC_MIN_L,
+    SPEC_MIN_W,
+)
 
-KINDS = ("pair", "tapring")
-MOS_KINDS = ("pair",)
+KINDS = ("pair", "mirror", "quad", "resistors", "tapring")
+MOS_KINDS = ("pair", "mirror", "quad")
 DUMMY = "D"
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -37,6 +45,27 @@ class Device:
     d: str
     g: str
     s: str
+
+
+@dataclass(frozen=True)
+class Resistor:
+    p: str
+    n: str
+    connect: str
+
+
+@dataclass(frozen=True)
+class ResistorUnit:
+    device: str
+    l: float
+
+    @property
+    def model(self) -> str:
+        return RESISTORS[self.device].model
+
+    @property
+    def w(self) -> float:
+        return RESISTORS[self.device].w
 
 
 @dataclass(frozen=True)
@@ -79,8 +108,8 @@ class Record:
     kind: str
     path: Path
     rows: list[str]
-    unit: Unit | None
-    devices: dict[str, Device]
+    unit: Unit | ResistorUnit | None
+    devices: dict[str, Device | Resistor]
     dummy_net: str | None
     ring: Ring
 
@@ -88,12 +117,53 @@ class Record:
     def is_mos(self) -> bool:
         return self.kind in MOS_KINDS
 
+    @property
+    def is_resistor(self) -> bool:
+        return self.kind == "resistors"
+
+    def unit_nets(self) -> dict[tuple[int, int], dict[str, str]]:
+        """Net of every terminal of every unit, keyed by (row, column) from 1.
+
+        MOS units have terminals d, g and s. Resistor units have r0 at the
+        bottom and r1 at the top; a series chain runs through its units in
+        site order and turns each second unit over, so that two neighbours in
+        a row meet in the same channel.
+        """
+        nets = {}
+        for site in self.sites():
+            key = (site.row, site.column)
+            if site.is_dummy:
+                terminals = ("r0", "r1") if self.is_resistor else ("d", "g", "s")
+                nets[key] = {terminal: self.dummy_net for terminal in terminals}
+            elif self.is_mos:
+                device = self.devices[site.label]
+                nets[key] = {"d": device.d, "g": device.g, "s": device.s}
+
+        for label, device in self.devices.items():
+            if not self.is_resistor:
+                continue
+            chain = [site for site in self.sites() if site.label == label]
+            for index, site in enumerate(chain):
+                if device.connect == "parallel":
+                    low, high = device.p, device.n
+                else:
+                    low = device.p if index == 0 else internal_net(label, index)
+                    high = device.n if index == len(chain) - 1 else internal_net(label, index + 1)
+                    if index % 2:
+                        low, high = high, low
+                nets[(site.row, site.column)] = {"r0": low, "r1": high}
+        return nets
+
     def sites(self) -> list[Site]:
         return [
             Site(label, row, column)
             for row, text in enumerate(self.rows, 1)
             for column, label in enumerate(text, 1)
         ]
+
+
+def internal_net(label: str, index: int) -> str:
+    return f"{label}_mid{index}"
 
 
 class _Reader:
@@ -176,10 +246,10 @@ def load_record(path) -> Record:
     kind = reader.text(data["kind"], "kind")
     if kind not in KINDS:
         reader.refuse(f"unknown kind {kind!r} (known: {', '.join(KINDS)})")
-    if kind in MOS_KINDS:
-        reader.keys(data, "", ("kind", "placement", "unit", "device", "dummy", "ring"), ("name",))
-    else:
+    if kind == "tapring":
         reader.keys(data, "", ("kind", "ring"), ("name",))
+    else:
+        reader.keys(data, "", ("kind", "placement", "unit", "device", "dummy", "ring"), ("name",))
 
     name = reader.text(data.get("name", path.stem), "name")
     if not NAME_PATTERN.fullmatch(name):
@@ -187,6 +257,8 @@ def load_record(path) -> Record:
 
     if kind in MOS_KINDS:
         return _load_mos(reader, data, name, kind)
+    if kind == "resistors":
+        return _load_resistors(reader, data, name, kind)
     return _load_tapring(reader, data, name, kind)
 
 
@@ -207,7 +279,96 @@ def _load_mos(reader: _Reader, data: dict, name: str, kind: str) -> Record:
         reader.refuse(f"ring kind {ring_kind!r} does not suit {unit.device} (it needs {needed!r})")
     ring_net = reader.net(ring["net"], "ring.net")
 
+    TOPOLOGY[kind](reader, devices, unit, ring_net)
     return Record(name, kind, reader.path, rows, unit, devices, dummy_net, Ring(ring_kind, ring_net))
+
+
+def _check_pair(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> None:
+    sources = {device.s for device in devices.values()}
+    if len(devices) != 2 or len(sources) != 1:
+        reader.refuse(f"a pair has two devices with one source net ({_listing(devices, 's')})")
+
+
+def _check_mirror(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> None:
+    if len({device.g for device in devices.values()}) != 1:
+        reader.refuse(f"a mirror's devices share one gate net ({_listing(devices, 'g')})")
+    if len({device.s for device in devices.values()}) != 1:
+        reader.refuse(f"a mirror's devices share one source net ({_listing(devices, 's')})")
+    references = [label for label, device in sorted(devices.items()) if device.d == device.g]
+    if len(references) != 1:
+        found = ", ".join(references) or "none"
+        reader.refuse(f"a mirror has exactly one diode-connected reference with d = g (found {found})")
+    if len(devices) < 2:
+        reader.refuse("a mirror has a reference and at least one output")
+
+
+def _check_quad(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> None:
+    if unit.polarity != "p":
+        reader.refuse(f"a diode-load quad is built of pfet_01v8_lvt, not {unit.device}")
+    if len(devices) != 2:
+        reader.refuse(f"a diode-load quad has two devices, not {len(devices)}")
+    for label, device in sorted(devices.items()):
+        if device.d != device.g:
+            reader.refuse(f"device {label} of a diode-load quad must be diode-connected (d = g), but d = {device.d} and g = {device.g}")
+    sources = {device.s for device in devices.values()}
+    if len(sources) != 1 or ring_net not in sources:
+        reader.refuse(f"a diode-load quad has one source net that is also its well and ring net ({_listing(devices, 's')}, ring {ring_net})")
+
+
+TOPOLOGY = {"pair": _check_pair, "mirror": _check_mirror, "quad": _check_quad}
+
+
+def _listing(devices: dict, pin: str) -> str:
+    return ", ".join(f"{label}.{pin} = {getattr(device, pin)}" for label, device in sorted(devices.items()))
+
+
+def _load_resistors(reader: _Reader, data: dict, name: str, kind: str) -> Record:
+    rows = _read_rows(reader, reader.text(data["placement"], "placement"))
+
+    unit = reader.table(data["unit"], "unit")
+    reader.keys(unit, "unit", ("device", "l"))
+    device = reader.text(unit["device"], "unit.device")
+    if device not in RESISTORS:
+        reader.refuse(f"unknown resistor {device!r} (known: {', '.join(RESISTORS)})")
+    l = reader.length(unit["l"], "unit.l")
+    minimum = RESISTORS[device].kit_min_l
+    if _nanometers(l) < _nanometers(minimum):
+        reader.refuse(f"'unit.l' = {unit['l']} um is below the kit minimum of {minimum} um for {device}")
+
+    devices = {}
+    table = reader.table(data["device"], "device")
+    for label, entry in table.items():
+        where = f"device.{label}"
+        _read_label(reader, label)
+        entry = reader.table(entry, where)
+        reader.keys(entry, where, ("p", "n", "connect"))
+        connect = reader.text(entry["connect"], f"{where}.connect")
+        if connect not in CONNECTIONS:
+            reader.refuse(f"'{where}.connect' = {connect!r} is neither {' nor '.join(CONNECTIONS)}")
+        p, n = (reader.net(entry[pin], f"{where}.{pin}") for pin in ("p", "n"))
+        if p == n:
+            reader.refuse(f"device {label} has both ends on {p}")
+        devices[label] = Resistor(p, n, connect)
+    _match_labels(reader, devices, rows)
+
+    dummy = reader.table(data["dummy"], "dummy")
+    reader.keys(dummy, "dummy", ("net",))
+    dummy_net = reader.net(dummy["net"], "dummy.net")
+
+    ring = reader.table(data["ring"], "ring")
+    reader.keys(ring, "ring", ("kind", "net"))
+    ring_kind = _read_ring_kind(reader, ring)
+    if ring_kind != "ptap":
+        reader.refuse(f"ring kind {ring_kind!r} does not suit {device} (it sits on the substrate and needs 'ptap')")
+    ring_net = reader.net(ring["net"], "ring.net")
+
+    record = Record(name, kind, reader.path, rows, ResistorUnit(device, l), devices, dummy_net, Ring(ring_kind, ring_net))
+    named = {dummy_net, ring_net} | {net for device in devices.values() for net in (device.p, device.n)}
+    inner = {internal_net(label, index) for label in devices for index in range(1, len(record.sites()) + 1)}
+    clash = sorted(named & inner)
+    if clash:
+        reader.refuse(f"net {clash[0]} is the name of a series chain's inner node")
+    return record
 
 
 def _load_tapring(reader: _Reader, data: dict, name: str, kind: str) -> Record:
@@ -284,16 +445,23 @@ def _read_unit(reader: _Reader, unit: dict) -> Unit:
 def _read_devices(reader: _Reader, table: dict, rows: list[str]) -> dict[str, Device]:
     devices = {}
     for label, entry in table.items():
-        if label == DUMMY:
-            reader.refuse("D is the dummy label and takes no [device.D] table")
-        if len(label) != 1 or label not in string.ascii_uppercase:
-            reader.refuse(f"device label {label!r} is not one capital letter")
+        _read_label(reader, label)
         where = f"device.{label}"
         entry = reader.table(entry, where)
         reader.keys(entry, where, ("d", "g", "s"))
         devices[label] = Device(*(reader.net(entry[pin], f"{where}.{pin}") for pin in ("d", "g", "s")))
+    _match_labels(reader, devices, rows)
+    return devices
 
-    # labels against tables
+
+def _read_label(reader: _Reader, label: str) -> None:
+    if label == DUMMY:
+        reader.refuse("D is the dummy label and takes no [device.D] table")
+    if len(label) != 1 or label not in string.ascii_uppercase:
+        reader.refuse(f"device label {label!r} is not one capital letter")
+
+
+def _match_labels(reader: _Reader, devices: dict, rows: list[str]) -> None:
     used = set()
     for row, text in enumerate(rows, 1):
         for column, label in enumerate(text, 1):
@@ -307,8 +475,6 @@ def _read_devices(reader: _Reader, table: dict, rows: list[str]) -> dict[str, De
             reader.refuse(f"[device.{label}] has no units in the placement")
     if not used:
         reader.refuse("placement has only dummies")
-
-    return devices
 
 
 def load_cells(folder) -> list[Record]:

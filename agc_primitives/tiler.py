@@ -6,7 +6,7 @@ import klayout.db as db
 
 from agc_primitives import tech
 from agc_primitives.netlister import ports
-from agc_primitives.units import STRAP_HALF, MosUnit, Shapes, draw_ring, snap_up
+from agc_primitives.units import RING_TAP, STRAP_HALF, MosUnit, ResistorUnit, Shapes, draw_ring, draw_strip, snap_up
 
 TRACK = 300
 TRACK_PITCH = 500
@@ -26,59 +26,57 @@ class Track:
     y: int
 
 
-def terminals(record, label):
-    if label == "D":
-        net = record.dummy_net
-        return {"d": net, "g": net, "s": net}
-    device = record.devices[label]
-    return {"d": device.d, "g": device.g, "s": device.s}
+def unit_of(record):
+    if record.is_resistor:
+        return ResistorUnit(nm(record.unit.w), nm(record.unit.l))
+    return MosUnit(nm(record.unit.w), nm(record.unit.l), record.unit.polarity)
 
 
-def layout_mos(record, shapes):
-    unit = MosUnit(nm(record.unit.w), nm(record.unit.l))
+def layout_array(record, shapes):
+    unit = unit_of(record)
+    unit_nets = record.unit_nets()
     columns = len(record.rows[0])
     channels = []
     placed = []
+    strips = []
 
     # rows and their channels, bottom up
     cursor = 0
     for row_index, row in enumerate(record.rows):
-        nets = [terminals(record, label) for label in row]
-        below = sorted({net["s"] for net in nets})
-        above = sorted({net[t] for net in nets for t in ("g", "d")})
+        # body ties between rows keep every diffusion near a tap (latch-up)
+        if row_index and record.is_mos:
+            strips.append(cursor)
+            cursor += RING_TAP + 400
+        nets = [unit_nets[(row_index + 1, column + 1)] for column in range(columns)]
+        below = sorted({net[t] for net in nets for t in unit.below})
+        above = sorted({net[t] for net in nets for t in unit.above})
 
         bottom_tracks = [Track(net, cursor + TRACK // 2 + i * TRACK_PITCH) for i, net in enumerate(below)]
         cursor = bottom_tracks[-1].y + TRACK // 2 + 400
         y0 = cursor + 150
-        first = y0 + unit.poly_top + 150 + TRACK // 2
+        first = y0 + unit.top + 150 + TRACK // 2
         top_tracks = [Track(net, first + i * TRACK_PITCH) for i, net in enumerate(above)]
         cursor = top_tracks[-1].y + TRACK // 2 + 400
         channels.append({track.net: track for track in bottom_tracks})
         channels.append({track.net: track for track in top_tracks})
 
         for column, label in enumerate(row):
-            x0 = unit.diff_half + column * unit.pitch
+            x0 = unit.half_width + column * unit.pitch
             unit.draw(shapes, x0, y0)
             placed.append((x0, y0, nets[column], channels[-2], channels[-1]))
 
-    diff_right = (columns - 1) * unit.pitch + 2 * unit.diff_half
-
-    # implants and threshold adjust, one strip a row
-    implant = "nsdm" if record.ring.kind == "ptap" else "psdm"
-    grow = tech.IMPLANT_DIFF
-    rows_y0 = sorted({entry[1] for entry in placed})
-    for y0 in rows_y0:
-        shapes.add(implant, -grow, y0 - grow, diff_right + grow, y0 + unit.w + grow)
-        shapes.add("lvtn", -200, y0 - 200, diff_right + 200, y0 + unit.w + 200)
+    diff_right = (columns - 1) * unit.pitch + 2 * unit.half_width
+    for y0 in sorted({entry[1] for entry in placed}):
+        unit.draw_row(shapes, diff_right, y0)
 
     # met1 straps from each terminal to its track
     for x0, y0, nets, below, above in placed:
-        for terminal in ("s", "g", "d"):
+        for terminal in unit.below + unit.above:
             x = x0 + unit.strap_x(terminal)
-            channel = below if terminal == "s" else above
+            channel = below if terminal in unit.below else above
             track = channel[nets[terminal]]
             end = y0 + unit.strap_end(terminal)
-            if terminal == "s":
+            if terminal in unit.below:
                 shapes.add("met1", x - STRAP_HALF, track.y - VIA1_REACH, x + STRAP_HALF, end)
             else:
                 shapes.add("met1", x - STRAP_HALF, end, x + STRAP_HALF, track.y + VIA1_REACH)
@@ -115,6 +113,8 @@ def layout_mos(record, shapes):
     content = db.Box(content.left - content.left % tech.GRID, content.bottom - content.bottom % tech.GRID,
                      snap_up(content.right), snap_up(content.top))
     outer = draw_ring(shapes, record.ring.kind, content.left, content.bottom, content.right, content.top)
+    for bottom in strips:
+        draw_strip(shapes, record.ring.kind, content.left, content.right, bottom)
 
     # tracks, the ring net's reaching across the ring
     ring_via_x = (outer[0] + 205, outer[2] - 205)
@@ -166,7 +166,7 @@ def draw(record):
     if record.kind == "tapring":
         layout_tapring(record, shapes)
     else:
-        layout_mos(record, shapes)
+        layout_array(record, shapes)
 
     layout = db.Layout()
     layout.dbu = 0.001

@@ -58,6 +58,9 @@ class MosUnit:
 
     w: int
     l: int
+    polarity: str
+    below = ("s",)
+    above = ("g", "d")
 
     @property
     def contact_offset(self):
@@ -71,6 +74,14 @@ class MosUnit:
     @property
     def pitch(self):
         return 2 * self.diff_half + snap_up(tech.DIFF_SPACE + 30)
+
+    @property
+    def half_width(self):
+        return self.diff_half
+
+    @property
+    def top(self):
+        return self.poly_top
 
     @property
     def gate_contact_y(self):
@@ -126,6 +137,76 @@ class MosUnit:
             shapes.cut_column("mcon", xc, y0 + li_bottom, y0 + li_top, tech.MCON, tech.MCON_SPACE)
 
 
+    def draw_row(self, shapes, right, y0):
+        """Implant and threshold adjust over one row of units."""
+        implant = "nsdm" if self.polarity == "n" else "psdm"
+        grow = tech.IMPLANT_DIFF
+        shapes.add(implant, -grow, y0 - grow, right + grow, y0 + self.w + grow)
+        shapes.add("lvtn", -200, y0 - 200, right + 200, y0 + self.w + 200)
+
+
+# resistor heads: a 0.19 x 2.0 um contact 0.08 um from the body's end
+HEAD = 2080
+HEAD_LI = 2160
+HEAD_CONTACT = (190, 2000)
+RPM_GROW = (290, 200)
+PSDM_GROW = 110
+NPC_GROW = 95
+
+
+@dataclass(frozen=True)
+class ResistorUnit:
+    """One res_high_po segment: body vertical, r0 head at the bottom, r1 at the top."""
+
+    w: int
+    l: int
+    below = ("r0",)
+    above = ("r1",)
+
+    @property
+    def half_width(self):
+        return self.w // 2
+
+    @property
+    def pitch(self):
+        return self.w + 800
+
+    @property
+    def top(self):
+        return 2 * HEAD + self.l
+
+    def strap_x(self, terminal):
+        return 0
+
+    def strap_end(self, terminal):
+        return HEAD_LI - 25 if terminal == "r0" else self.top - HEAD_LI + 25
+
+    def draw(self, shapes, x0, y0):
+        left, right = x0 - self.half_width, x0 - self.half_width + self.w
+        shapes.add("poly", left, y0, right, y0 + self.top)
+        shapes.add("poly_res", left, y0 + HEAD, right, y0 + HEAD + self.l)
+
+        width, length = HEAD_CONTACT
+        columns = max(1, (self.w - 160 - tech.MCON) // (tech.MCON + tech.MCON_SPACE) + 1)
+        pitch = tech.MCON + tech.MCON_SPACE
+        first = x0 - ((columns - 1) * pitch) // 2
+        pad_half = max(tech.MCON // 2 + 60, self.w // 2 - 50)
+        for bottom in (y0, y0 + self.top - HEAD_LI):
+            cut = bottom + 80 if bottom == y0 else bottom + HEAD_LI - 80 - length
+            shapes.add("licon", x0 - width // 2, cut, x0 + width // 2, cut + length)
+            shapes.add("li", left, bottom, right, bottom + HEAD_LI)
+            for column in range(columns):
+                shapes.cut_column("mcon", first + column * pitch, bottom + 80, bottom + HEAD_LI - 80,
+                                  tech.MCON, tech.MCON_SPACE)
+            shapes.add("met1", x0 - pad_half, bottom + 30, x0 + pad_half, bottom + HEAD_LI - 25)
+
+    def draw_row(self, shapes, right, y0):
+        """Resistor implant, marker and nitride opening over one row."""
+        body = (0, y0, right, y0 + self.top)
+        for layer, (grow_x, grow_y) in (("rpm", RPM_GROW), ("psdm", (PSDM_GROW, PSDM_GROW)), ("npc", (NPC_GROW, NPC_GROW))):
+            shapes.add(layer, body[0] - grow_x, body[1] - grow_y, body[2] + grow_x, body[3] + grow_y)
+
+
 RING_TAP = 410
 RING_METAL = 330
 RING_CUT_CLEAR = RING_TAP + tech.LICON
@@ -170,3 +251,18 @@ def draw_ring(shapes, kind, left, bottom, right, top):
         grow = tech.NWELL_DIFF
         shapes.add("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     return outer
+
+
+def draw_strip(shapes, kind, left, right, bottom):
+    """A body tie across the ring's inner box, joined to the ring at both ends."""
+    top = bottom + RING_TAP
+    inset = (RING_TAP - RING_METAL) // 2
+    overlap = RING_TAP // 2
+    shapes.add("tap", left - overlap, bottom, right + overlap, top)
+    grow = tech.IMPLANT_DIFF
+    shapes.add("psdm" if kind == "ptap" else "nsdm", left - overlap, bottom - grow, right + overlap, top + grow)
+    for layer in ("li", "met1"):
+        shapes.add(layer, left - overlap, bottom + inset, right + overlap, top - inset)
+    middle = bottom + RING_TAP // 2
+    shapes.cut_row("licon", middle, left + tech.LICON, right - tech.LICON, tech.LICON, tech.LICON_SPACE)
+    shapes.cut_row("mcon", middle, left + tech.LICON, right - tech.LICON, tech.MCON, tech.MCON_SPACE)

@@ -18,6 +18,8 @@ RECORDS = {
     "pmos": CASES / "check" / "pair_p_2x6.toml",
     "tapring": CASES / "records" / "good_tapring.toml",
     "triple": CASES / "check" / "triple_n.toml",
+    "series": CASES / "records" / "good_resistors_series.toml",
+    "parallel": CASES / "records" / "good_resistors_parallel.toml",
 }
 RING_LAYERS = ("tap", "licon", "li", "mcon", "met1")
 
@@ -60,9 +62,26 @@ def unit_shapes(layout, top, case):
     return units
 
 
+def resistor_shapes(layout, top, case):
+    """Poly and body marker of each resistor unit, keyed like unit_shapes."""
+    rows = load_record(RECORDS[case]).rows
+    polys = list(top.shapes(layer(layout, "poly")).each())
+    markers = list(top.shapes(layer(layout, "poly_res")).each())
+    bottoms = sorted({shape.bbox().bottom for shape in polys})
+
+    units = {}
+    for row, bottom in enumerate(bottoms):
+        in_row = sorted((shape for shape in polys if shape.bbox().bottom == bottom), key=lambda shape: shape.bbox().left)
+        for column, poly in enumerate(in_row):
+            marker = [shape for shape in markers if shape.bbox().inside(poly.bbox())]
+            units[(rows[row][column], row + 1, column + 1)] = [poly, *marker]
+    return units
+
+
 def move_units(path, folder, case, moves):
     layout, top = open_layout(path)
-    for (label, _, _), shapes in unit_shapes(layout, top, case).items():
+    finder = resistor_shapes if load_record(RECORDS[case]).is_resistor else unit_shapes
+    for (label, _, _), shapes in finder(layout, top, case).items():
         if label in moves:
             for shape in shapes:
                 shape.transform(db.Trans(*moves[label]))
@@ -73,7 +92,7 @@ def centroid_problems(result):
     return [problem for problem in result.problems if problem.startswith("centroids")]
 
 
-@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple"])
+@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple", "series", "parallel"])
 def test_clean_cells_pass(clean, case):
     result = check_gds(clean[case])
 
@@ -121,7 +140,7 @@ def test_worst_pair_is_reported(clean, tmp_path):
     result = check_gds(move_units(clean["triple"], tmp_path, "triple", {"A": (10, 0), "C": (-5, 0)}))
 
     assert len(result.offsets) == 3
-    assert centroid_problems(result) == ["centroids of GA and GC differ by 15, 0 nm"]
+    assert centroid_problems(result) == ["centroids of DC and IN differ by -15, 0 nm"]
 
 
 def test_partial_move_reports_fractions(clean, tmp_path):
@@ -150,10 +169,11 @@ def test_open_ring_fails(clean, tmp_path, case):
     cut(layout, top, gap, RING_LAYERS)
     result = check_gds(save(layout, tmp_path))
 
-    assert not result.passed
-    assert [problem for problem in result.problems if "guard ring" in problem] == [
-        "guard ring open or missing (the tap encloses nothing)"
-    ]
+    # with a body tie across the middle, the cut opens one of the two holes
+    expected = "the tap encloses nothing" if case == "tapring" else "device shapes outside the ring"
+    ring_problems = [problem for problem in result.problems if "guard ring" in problem]
+    assert len(ring_problems) == 1 and ring_problems[0].startswith("guard ring open or missing")
+    assert expected in ring_problems[0]
 
 
 def test_missing_ring_fails(clean, tmp_path):
@@ -170,7 +190,7 @@ def test_device_outside_ring_fails(clean, tmp_path):
     top.shapes(layer(layout, "diff")).insert(db.Box(ring.right + 1000, 0, ring.right + 1500, 500))
     result = check_gds(save(layout, tmp_path))
 
-    assert result.problems == ["guard ring open or missing (1 diff shapes outside the ring)"]
+    assert result.problems == ["guard ring open or missing (1 device shapes outside the ring)"]
 
 
 @pytest.mark.parametrize("row, column, end", [(1, 1, "left"), (2, 6, "right")])
@@ -250,3 +270,35 @@ def test_cli_as_command(clean, tmp_path):
 
     assert run.returncode == 1
     assert run.stdout == "FAIL good_pair_n_2x6: centroids of GA and GB differ by 0, -10 nm\n"
+
+
+@pytest.mark.parametrize("case", ["series", "parallel"])
+def test_resistor_units_group_into_their_devices(clean, case):
+    result = check_gds(clean[case])
+
+    # a series chain's inner nodes carry no label, so its units join through them
+    assert set(result.centroids) == {"NA/PA", "NB/PB"}
+    assert result.rows == [6, 6] and result.dummies == 4
+
+
+@pytest.mark.parametrize("moved, offset", [("A", "10, 0"), ("B", "-10, 0")])
+def test_resistor_centroid_offset_fails_in_both_orders(clean, tmp_path, moved, offset):
+    result = check_gds(move_units(clean["series"], tmp_path, "series", {moved: (10, 0)}))
+
+    assert result.problems == [f"centroids of NA/PA and NB/PB differ by {offset} nm"]
+
+
+def test_resistor_offset_of_one_grid_step_passes(clean, tmp_path):
+    result = check_gds(move_units(clean["series"], tmp_path, "series", {"A": (0, tech.GRID)}))
+
+    assert result.passed, result.problems
+    assert (result.worst.dx, result.worst.dy) == (0, tech.GRID)
+
+
+def test_resistor_end_dummy_missing_fails(clean, tmp_path):
+    layout, top = open_layout(clean["parallel"])
+    for shape in resistor_shapes(layout, top, "parallel")[("D", 2, 6)]:
+        shape.delete()
+    result = check_gds(save(layout, tmp_path))
+
+    assert "row 2 lacks its end dummy at the right" in result.problems

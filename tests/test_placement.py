@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from agc_primitives.placement import Device, RecordError, Ring, Unit, load_cells, load_record
+from agc_primitives.placement import Device, RecordError, Resistor, Ring, Unit, load_cells, load_record
 
 RECORDS = Path(__file__).parent / "cases" / "records"
 
@@ -38,6 +38,22 @@ REFUSED = [
     ("bad_tapring_zero_width", "'ring.width' = 0 um must be positive"),
     ("bad_tapring_negative_height", "'ring.height' = -2.0 um must be positive"),
     ("bad_tapring_placement", "unknown key 'placement'"),
+    ("bad_pair_sources", "a pair has two devices with one source net (A.s = S1, B.s = S2)"),
+    ("bad_pair_three", "a pair has two devices with one source net"),
+    ("bad_mirror_gates", "a mirror's devices share one gate net (A.g = IN, B.g = G2)"),
+    ("bad_mirror_sources", "a mirror's devices share one source net"),
+    ("bad_mirror_no_reference", "a mirror has exactly one diode-connected reference with d = g (found none)"),
+    ("bad_mirror_two_references", "a mirror has exactly one diode-connected reference with d = g (found A, B)"),
+    ("bad_quad_nfet", "a diode-load quad is built of pfet_01v8_lvt, not nfet_01v8_lvt"),
+    ("bad_quad_not_diode", "device A of a diode-load quad must be diode-connected (d = g), but d = OUTP and g = G"),
+    ("bad_quad_three", "a diode-load quad has two devices, not 3"),
+    ("bad_quad_well", "a diode-load quad has one source net that is also its well and ring net"),
+    ("bad_resistor_device", "unknown resistor 'nokit_res'"),
+    ("bad_resistor_min_l", "'unit.l' = 0.3 um is below the kit minimum of 0.5 um for res_high_po_0p69"),
+    ("bad_resistor_connect", "'device.A.connect' = 'ladder' is neither series nor parallel"),
+    ("bad_resistor_shorted", "device A has both ends on PA"),
+    ("bad_resistor_ring", "ring kind 'ntap' does not suit res_high_po_0p69"),
+    ("bad_resistor_inner_net", "net A_mid1 is the name of a series chain's inner node"),
 ]
 
 
@@ -121,3 +137,42 @@ def test_cells_refuse_repeated_name(tmp_path):
 def test_cells_refuse_missing_folder(tmp_path):
     with pytest.raises(RecordError, match="no such cells folder"):
         load_cells(tmp_path / "cells")
+
+
+def test_resistor_array_parses():
+    record = load_record(RECORDS / "good_resistors_series.toml")
+
+    assert record.kind == "resistors" and record.is_resistor and not record.is_mos
+    assert record.unit.model == "sky130_fd_pr__res_high_po_0p69"
+    assert record.unit.w == 0.69 and record.unit.l == 2.0
+    assert record.devices["A"] == Resistor("PA", "NA", "series")
+
+
+def test_series_chain_turns_every_second_unit():
+    record = load_record(RECORDS / "good_resistors_series.toml")
+    nets = record.unit_nets()
+
+    # A sits at row 1 columns 2 and 5, then row 2 columns 3 and 4
+    chain = [nets[site] for site in ((1, 2), (1, 5), (2, 3), (2, 4))]
+    assert chain == [
+        {"r0": "PA", "r1": "A_mid1"},
+        {"r0": "A_mid2", "r1": "A_mid1"},
+        {"r0": "A_mid2", "r1": "A_mid3"},
+        {"r0": "NA", "r1": "A_mid3"},
+    ]
+    assert nets[(1, 1)] == {"r0": "VSS", "r1": "VSS"}
+
+
+def test_parallel_units_share_both_ends():
+    record = load_record(RECORDS / "good_resistors_parallel.toml")
+    ends = {tuple(nets.values()) for (row, column), nets in record.unit_nets().items() if record.rows[row - 1][column - 1] == "A"}
+
+    assert ends == {("PA", "NA")}
+
+
+def test_mirror_and_quad_parse():
+    mirror = load_record(RECORDS / "good_mirror_n.toml")
+    quad = load_record(RECORDS / "good_quad.toml")
+
+    assert mirror.devices["B"] == Device("OUT", "IN", "VSS")
+    assert quad.ring == Ring("ntap", "A") and quad.unit.polarity == "p"

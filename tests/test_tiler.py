@@ -6,10 +6,12 @@ import pytest
 from agc_primitives import tech, tiler
 from agc_primitives.netlister import ports
 from agc_primitives.placement import load_cells, load_record
+from agc_primitives.units import HEAD_CONTACT
 
 CELLS = load_cells(Path(__file__).parent.parent / "cells")
 RECORDS = Path(__file__).parent / "cases" / "records"
 CUTS = {"licon": tech.LICON, "mcon": tech.MCON, "via1": tech.VIA1, "via2": tech.VIA2}
+RESISTOR_CONTACT = HEAD_CONTACT
 
 
 def region(layout, name):
@@ -44,7 +46,10 @@ def test_cuts_stay_square(record):
     for name, size in CUTS.items():
         for polygon in region(layout, name).each():
             box = polygon.bbox()
-            assert polygon.is_box() and box.width() == size and box.height() == size, name
+            assert polygon.is_box(), name
+            if name == "licon" and record.is_resistor and (box.width(), box.height()) == RESISTOR_CONTACT:
+                continue
+            assert box.width() == size and box.height() == size, name
 
 
 def test_one_gate_per_unit_with_the_record_size():
@@ -55,3 +60,15 @@ def test_one_gate_per_unit_with_the_record_size():
     for gate in gates.each():
         assert gate.bbox().width() == round(record.unit.l * 1000)
         assert gate.bbox().height() == round(record.unit.w * 1000)
+
+
+@pytest.mark.parametrize("record", [record for record in CELLS if record.is_resistor], ids=lambda record: record.name)
+def test_one_resistor_body_per_unit_with_the_record_size(record):
+    # lvs does not compare resistor bodies, so their size is held here
+    layout = tiler.draw(record)
+    bodies = (region(layout, "poly") & region(layout, "poly_res")).merged()
+    assert bodies.count() == sum(len(row) for row in record.rows)
+    for body in bodies.each():
+        assert body.is_box()
+        assert body.bbox().width() == round(record.unit.w * 1000)
+        assert body.bbox().height() == round(record.unit.l * 1000)

@@ -1,5 +1,5 @@
 name = "check_triple_n"
-kind = "pair"
+kind = "mirror"
 placement = "DABCCBAD"
 
 [unit]
@@ -8,19 +8,19 @@ w = 1.0
 l = 0.35
 
 [device.A]
-d = "DA"
-g = "GA"
-s = "S"
+d = "IN"
+g = "IN"
+s = "VSS"
 
 [device.B]
 d = "DB"
-g = "GB"
-s = "S"
+g = "IN"
+s = "VSS"
 
 [device.C]
 d = "DC"
-g = "GC"
-s = "S"
+g = "IN"
+s = "VSS"
 
 [dummy]
 net = "VSS"

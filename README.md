@@ -59,11 +59,25 @@ kind = "ntap"              # ptap for NMOS, ntap (n+ ring on the n-well) for PMO
 net = "VDD"                # also the body of every unit
 ```
 
-A tap ring alone is a record of kind `tapring` with a `[ring]` table that also gives the inner box (`width`, `height` in um). Units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm grid. A bad record is refused with one line that names the file, the row and the column, and nothing is written.
+The kinds differ in what the parser demands of the devices:
+
+| Kind | Devices | Rule |
+|---|---|---|
+| `pair` | two nfet or pfet lvt | one source net |
+| `mirror` | a reference and one or more outputs | one gate net, one source net, exactly one reference with d = g |
+| `quad` | two pfet lvt diode loads | each d = g, one source net, which is also the n-well and ring net |
+| `resistors` | res_high_po units, `p`, `n` and `connect = "series"` or `"parallel"` per device | p+ ring |
+| `tapring` | none | a `[ring]` table that also gives the inner box (`width`, `height` in um) |
+
+A resistor record names the model (`res_high_po_0p35` or `res_high_po_0p69`) and the body length `l` instead of W and L. A series device runs through its units in placement order, bottom row first, and every second unit is turned over so that neighbours in a row meet in the same channel.
+
+MOS units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm grid. A bad record is refused with one line that names the file, the row and the column, and nothing is written. The sizes of every primitive are in `doc/primitives.rst`, which `python3 doc/primitives.py` writes from the records.
 
 ## Layout
 
-Every unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. Each track is a met2 line of one net. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. Every port is labelled on metal in the top cell.
+Every MOS unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. A resistor unit is one res_high_po body with a contact head at each end, and its straps run from the heads to the channels above and below. Each track is a met2 line of one net. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. MOS arrays with more than one row get a body tie across the ring between rows, so that no diffusion is further than 15 um from a tap (Magic's latch-up rule LU.3 failed on the large quad without them). Every port is labelled on metal in the top cell.
+
+Tap rings have no device, and the sign-off's LVS refuses an analog cell whose schematic holds none, so their LVS rows stay pending with a reason starting with `tool:`. Our structure check stands in for them, and the same ring is the body net in the LVS of every other primitive.
 
 ## Layout of the repository
 
@@ -72,5 +86,7 @@ Every unit is a single-finger transistor with its own diffusion. The source stra
 | `agc_primitives/` | placement records and their parser, device table, layers and rules, units, tiler, netlister, structure check, build command |
 | `cells/` | placement records, one per primitive size |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the primitive size table and its generator |
+| `studies/` | short calculations that the design notes cite |
 | `tests/` | pytest, with `cases/` for our own inputs and `faults/` for the planted test bugs |
 | `build/` | everything generated, never committed |
