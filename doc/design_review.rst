@@ -9,8 +9,9 @@ which is where they are first tested. Until then they stand in ``signoff/pending
 Second review
 -------------
 
-The second review read the plan and the specification and simulated nothing. The stage, its
-benches and its pin table do not exist yet, so none of these cases could be run on a circuit.
+The second review read the plan and the specification and simulated nothing. When it was entered
+here the stage, its benches and its pin table did not exist, so none of these cases was run on a
+circuit.
 Cases 2 and 5 are numbers, and we recomputed them with short scripts under ``studies/``. The other
 three are rules for benches and pins that are not built yet. Each rule is written below, and each
 case stands in ``signoff/pending`` until the part that carries it is built.
@@ -45,7 +46,8 @@ case stands in ``signoff/pending`` until the part that carries it is built.
        read 0.85 dB, while a cubic curve through the samples reads 1.30 dB from 10 mV steps and
        1.29 dB from 30 mV steps, so the interpolation is the part that matters.
      - ``studies/linearity_sampling.py`` (figures above, from running it). The gain post script
-       and its tests are not built yet. Pending as ``review:linearity_sampling``.
+       ``measure/gain.py`` interpolates so, and its tests read 1.30 dB for this law from 10 mV
+       steps (``tests/test_measure_gain.py``).
    * - 3
      - Only V_AGC = V(AGCP) - V(AGCN) is defined. At 1.08 V and -20 C the PMOS steering pair needs
        its conducting gate below about 0.48 V, so AGCN at VDD/2 starves the steering tail, and a
@@ -54,7 +56,9 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - medium
      - The pin table states the permitted AGCP/AGCN common-mode range and the V_AGC end values.
        Every bench uses those end values, and the gain bench runs at both common-mode limits.
-     - Not built yet. Pending as ``review:agc_common_mode``.
+     - The pin table in ``doc/agc_stage.rst`` states the range, and the gain bench uses the end
+       values. A run at both common-mode limits is not built yet. Pending as
+       ``review:agc_common_mode``.
    * - 4
      - The overshoot of ``cm_loop_overshoot`` has no reference. Against the final shift a
        well-damped loop that first moves tens of millivolts and settles at 2 mV reads over 1000%;
