@@ -1,10 +1,90 @@
 Design review
 =============
 
-The plan of the forward-AGC stage was reviewed twice before any of the stage was built. The first
-review's findings and the runs that cover them are entered here together with the stage schematic,
-which is where they are first tested. Until then they stand in ``signoff/pending`` under
-``review:*``.
+The plan of the forward-AGC stage went through two reviews before any of the stage was built, and
+the changes made during the first schematic study went through a third. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. A part
+that is not built yet is named as such, and its case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Output resistance, not R_L, sets the range and the maximum gain. With M1 at 0.15 V V_DS
+       and the direct path at L = 0.35 um the range was 15.4 dB at tt, 27 C, 1.2 V.
+     - high
+     - R_out enters the gain law and the sizing code. The direct path sits at the rail with
+       L = 1 um, M1 is wide, and the outputs are held near 0.37 V.
+     - The gain rows at all 30 points on the schematic in sign-off (range 25.1 to 32.9 dB);
+       ``tests/test_sizing.py`` compares the law's maximum gain with ngspice.
+   * - 2
+     - The gain control works backwards: with the diode path on AGCP the gain rose with V_AGC,
+       and benches placed by the pin table would measure HD3 at maximum gain.
+     - high
+     - The sense is defined on the steering pair (gain falls as V_AGC rises), and the gain post
+       script fails a run where the higher-gain end is not the low end of V_AGC.
+     - ``tests/test_measure_gain.py`` (a rising curve fails and names the end).
+   * - 3
+     - The output window is the cold ceiling against the hot floor: 27 mV of window with a fixed
+       0.25 V target.
+     - high
+     - The steering pair left the output stack. The sizing code computes both bounds at all 30
+       points with the characterised devices.
+     - ``agc_primitives/sizing.py`` and ``tests/test_sizing.py``; the gain and supply rows at all
+       30 points.
+   * - 4
+     - The AGC sweep moves the steering current, about 430 mV of open-loop CM shift at sf, -20 C,
+       1.08 V.
+     - high
+     - The CM loop holds the output common mode; its tail is set through a current mirror so that
+       it keeps its range at every corner (``doc/agc_stage.rst``).
+     - cm_shift rows at 30 points (worst 6.9 mV) and under mismatch (worst 0.50 mV) on the
+       schematic.
+   * - 5
+     - No row sees an unstable or wrongly started CM loop.
+     - high
+     - Locked rows startup_settle and cm_loop_overshoot.
+     - The settle bench is not built yet; it has no issue filed yet. Pending under
+       ``agc_stage:spec:startup_settle`` and ``agc_stage:spec:cm_loop_overshoot``.
+   * - 6
+     - The sign-off run does not fit in 60 minutes on two cores.
+     - high
+     - Ten mismatch samples, 41 control steps, few wide units (at most 100 um each), a measured
+       run-time table.
+     - ``doc/agc_stage.rst`` (Run time): 9 s a point on one core, 4.5 s of it loading models.
+   * - 7
+     - The quarter-width load may not fail gain_range.
+     - medium
+     - The design is not weakened. The fault is planted and the sizing code predicts the patched
+       range at all 30 points.
+     - The fault ``diode_quarter_width`` is caught in sign-off by gain_range at fs, 85 C, 1.08 V
+       (23.5 dB), with 0.5 dB of margin; ``tests/test_sizing.py`` compares the predicted quarter-W
+       range with ngspice at tt.
+   * - 8
+     - "One dummy dropped" cannot be planted through a record.
+     - medium
+     - The fault is a patch to the tiler.
+     - The faults ``dummy_dropped_*`` in sign-off, one per primitive kind.
+   * - 9
+     - The direct-path noise term was half its value.
+     - medium
+     - Term corrected in the budget.
+     - ``tests/test_sizing.py`` compares the noise at maximum gain with ngspice ``.noise``. The
+       noise bench of the specification is not built yet (pending ``agc_stage:spec:noise``).
+   * - 10
+     - The output pole reaches into the 10 MHz rows.
+     - medium
+     - Rows measured at 10 MHz with 0.5 pF per output; the bandwidth row is a stretch row.
+     - The gain bench; bandwidth 20.8 to 38.9 MHz on the schematic, recorded as unmet.
 
 Second review
 -------------

@@ -1,0 +1,601 @@
+"""Sizing relations of the forward-AGC stage, recomputed for MOS from the device table."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+from agc_primitives import device_table
+from agc_primitives.characterise import DRAIN_VOLTAGES, LENGTHS, SPICE_INIT, TEMPERATURES, CharacteriseError, kit_library
+from agc_primitives.devices import DEVICES, RESISTORS
+from schematics import agc_stage
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "agc_stage.spice"
+BENCH = ROOT / "benches" / "gain.sp"
+LIMITS = ROOT / "signoff" / "agc_stage.limits.toml"
+
+BOLTZMANN = 1.380649e-23  # J/K
+CHARGE = 1.602176634e-19  # C
+ZERO_CELSIUS = 273.15  # K
+DB_PER_NEPER = 20 / math.log(10)
+
+# channel noise factor of a long channel in saturation
+GAMMA = 2 / 3
+
+# drain voltage for devices in saturation whose V_DS the relations do not track
+SATURATED = max(DRAIN_VOLTAGES)
+
+# voltage across each resistor of the kit when its value is read
+RESISTOR_PROBE = 0.1  # V
+
+QUARTER = 0.25
+
+
+class SizingError(Exception):
+    pass
+
+
+def spice_number(text):
+    """A SPICE value such as 20u or 1.2."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise SizingError(f"'{text}' is not a SPICE number")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+@dataclass(frozen=True)
+class Bench:
+    iref: float
+    agc_common: float
+    agc_span: float
+
+
+@cache
+def bench():
+    """IREF, the AGC common mode and the V_AGC span of the gain bench."""
+    parameters = {}
+    iref = None
+    for line in BENCH.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".param":
+            parameters.update(field.split("=", 1) for field in fields[1:] if "=" in field)
+        elif fields and fields[0].upper() == "IREF":
+            iref = spice_number(fields[3])
+    if iref is None or not {"agc_cm", "agc_span"} <= parameters.keys():
+        raise SizingError(f"{BENCH} lacks IREF, agc_cm or agc_span")
+    return Bench(iref, spice_number(parameters["agc_cm"]), spice_number(parameters["agc_span"]))
+
+
+@cache
+def limits():
+    return tomllib.loads(LIMITS.read_text())
+
+
+def processes():
+    return tuple(corner["process"] for corner in limits()["corner"])
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    temp: float
+    vdd: float
+
+    def __post_init__(self):
+        if self.corner not in processes():
+            raise ValueError(f"corner {self.corner!r} is not a process of the specification ({', '.join(processes())})")
+        if self.temp not in TEMPERATURES:
+            listed = ", ".join(f"{temperature:g}" for temperature in TEMPERATURES)
+            raise ValueError(f"temperature {self.temp:g} C is not in the device table ({listed})")
+        if not self.vdd > 0:
+            raise ValueError(f"supply {self.vdd:g} V must be positive")
+
+    def __str__(self):
+        return f"{self.corner} {self.temp:g} C {self.vdd:g} V"
+
+
+@dataclass(frozen=True)
+class Specification:
+    nominal: Point
+    points: tuple
+    range_min: float
+
+
+@cache
+def specification():
+    """The nominal point, the binding points of the gain_range row and its limit."""
+    rows = {row["name"]: row for row in limits()["spec"]}
+    row = rows["gain_range"]
+    typical = next(corner for corner in limits()["corner"] if corner["process"] == "tt")
+    points = tuple(Point(process, temperature, supply) for process in processes()
+                   for temperature in row["at"]["temp"] for supply in row["at"]["vdd"])
+    return Specification(Point("tt", typical["temp"], typical["vdd"]), points, row["min"])
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    table: str
+    width: float
+    length: float
+
+
+@cache
+def devices():
+    return {name: Device(name, f"{device}_01v8_lvt", width, length)
+            for name, device, _, _, _, _, width, length in agc_stage.TRANSISTORS}
+
+
+def width(name):
+    return devices()[name].width
+
+
+def diode_ratio():
+    """Load current per side for each unit of I_ctl; MQ feeds both loads."""
+    return width("MQ") / width("MPDQ") * width("MNQO") / width("MNQ") / 2
+
+
+def table_length(length):
+    """The tabulated L nearest to a device's L.
+
+    The stage's L = 0.5 um and 1 um devices are read at 0.35 um and 0.7 um. This is an
+    approximation, worst for gds, which falls steeply with L."""
+    return min(LENGTHS, key=lambda tabulated: abs(tabulated - length))
+
+
+@dataclass(frozen=True)
+class DevicePoint:
+    vgs: float
+    gm: float
+    gds: float
+    gm_over_id: float
+
+
+def device_point(name, point, current, vds, scale=1.0):
+    """V_GS, gm and gds of a whole device of the list at its drain current.
+
+    scale multiplies the device's W. Below the table's lowest current the device is taken
+    in weak inversion, with gm and gds in proportion to the current; V_GS is then the
+    table's lowest."""
+    device = devices()[name]
+    total_width = device.width * scale
+    length = table_length(device.length)
+    density = current / total_width
+    lowest = max(device_table.curve(device.table, length, point.corner, point.temp, drain).id_per_um[0]
+                 for drain in DRAIN_VOLTAGES)
+    share = 1.0
+    if density < lowest:
+        share, density = density / lowest, lowest
+    values = device_table.operating_point(device.table, length, point.corner, point.temp, vds, density)
+    return DevicePoint(values.vgs, values.gm_per_um * total_width * share, values.gds_per_um * total_width * share,
+                       values.gm_over_id)
+
+
+def resistor_groups():
+    """Resistors of the list by name before the underscore, each with its model and length."""
+    groups = {}
+    for name, plus, minus, model, length in agc_stage.RESISTORS:
+        groups.setdefault(name.split("_")[0], []).append(((plus, minus), (model, length)))
+    return groups
+
+
+def resistor_kinds():
+    return sorted({kind for group in resistor_groups().values() for _, kind in group})
+
+
+def group_resistance(group, values):
+    """A group between one pair of nets is in parallel, any other group a series chain."""
+    members = resistor_groups()[group]
+    if len({nets for nets, _ in members}) == 1:
+        return 1 / sum(1 / values[kind] for _, kind in members)
+    return sum(values[kind] for _, kind in members)
+
+
+@dataclass(frozen=True)
+class Bias:
+    """Operating-point inputs of the relations, from an ngspice .op of the stage at one point.
+
+    At the maximum-gain end of V_AGC: i_q (M1's drain current), v_tail (V(S1)), and the
+    currents of MP1 (i_direct) and MD1 (i_residual, which leakage keeps from zero at fs,
+    85 C). At the minimum-gain end: i_load (I_D,max, MD1's current), i_leak (MP1's current),
+    v_out (the output common mode) and eta_load (gmb/gm of MD1, since the table holds no body
+    effect). At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
+    at the point's temperature: r_e (half of the degeneration between the sources), r_load and
+    r_sense (one side each). Everything else comes from the device table at these currents,
+    from the sizes and mirror ratios of the device list, and from the gain bench's IREF and
+    V_AGC span."""
+
+    i_q: float
+    v_tail: float
+    i_direct: float
+    i_residual: float
+    i_load: float
+    i_leak: float
+    v_out: float
+    v_ocm: float
+    eta_load: float
+    r_e: float
+    r_load: float
+    r_sense: float
+
+
+def unit_labels(name):
+    return [label for kind, label, *_ in agc_stage.instances() if kind == "mos" and label.split("_")[0] == name]
+
+
+def vector(label, quantity):
+    model = DEVICES[devices()[label.split("_")[0]].table].model
+    return f"@m.xdut.x{label.lower()}.m{model}[{quantity}]"
+
+
+def total(name, quantity):
+    return " + ".join(vector(label, quantity) for label in unit_labels(name))
+
+
+MAXIMUM_FIELDS = ("iq", "vtail", "idirect", "iresidual")
+MINIMUM_FIELDS = ("iload", "ileak", "vout", "vocm", "eta")
+
+
+def bias_deck(corner, points, netlist, library):
+    settings = bench()
+    low = settings.agc_common - settings.agc_span / 2
+    high = settings.agc_common + settings.agc_span / 2
+    load = unit_labels("MD1")[0]
+    lines = [
+        f"* sizing bias, corner {corner}",
+        f".lib {library} {corner}",
+        f".include {netlist}",
+        f"VDD VDD 0 {points[0].vdd:g}",
+        f"IREF VDD IREF {settings.iref:g}",
+        f"VAP AGCP 0 {settings.agc_common:g}",
+        f"VAN AGCN 0 {settings.agc_common:g}",
+        "EIP INP 0 VICM 0 1",
+        "EIN INN 0 VICM 0 1",
+        "XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage",
+    ]
+    for index, (model, length) in enumerate(resistor_kinds()):
+        lines.append(f"VR{index} R{index} 0 {RESISTOR_PROBE:g}")
+        lines.append(f"XR{index} R{index} 0 0 {RESISTORS['res_high_po_' + model].model} L={length:g}")
+
+    lines += [".control", "set num_threads=1"]
+    resistors = " ".join(f"$&r{index}" for index in range(len(resistor_kinds())))
+    for number, point in enumerate(points):
+        lines += [
+            f"option temp={point.temp:g}",
+            f"alter VDD dc={point.vdd:g}",
+            f"alter VAP dc={low:g}",
+            f"alter VAN dc={high:g}",
+            "op",
+            f"let iq = {total('M1', 'id')}",
+            "let vtail = v(xdut.s1)",
+            f"let idirect = {total('MP1', 'id')}",
+            f"let iresidual = {total('MD1', 'id')}",
+            f"echo \"maximum {number} $&iq $&vtail $&idirect $&iresidual\"",
+            f"alter VAP dc={high:g}",
+            f"alter VAN dc={low:g}",
+            "op",
+            f"let iload = {total('MD1', 'id')}",
+            f"let ileak = {total('MP1', 'id')}",
+            "let vout = (v(outp) + v(outn)) / 2",
+            "let vocm = v(vocm)",
+            f"let eta = {vector(load, 'gmbs')} / {vector(load, 'gm')}",
+            *(f"let r{index} = {RESISTOR_PROBE:g} / abs(i(VR{index}))" for index in range(len(resistor_kinds()))),
+            f"echo \"minimum {number} $&iload $&ileak $&vout $&vocm $&eta {resistors}\"",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_rows(output, points, corner):
+    rows = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0] in ("maximum", "minimum") and fields[1].isdigit():
+            try:
+                rows[fields[0], int(fields[1])] = [float(field) for field in fields[2:]]
+            except ValueError:
+                raise SizingError(f"corner {corner}: ngspice printed '{line.strip()}'") from None
+
+    kinds = resistor_kinds()
+    result = {}
+    for number, point in enumerate(points):
+        maximum = rows.get(("maximum", number))
+        minimum = rows.get(("minimum", number))
+        if maximum is None or minimum is None:
+            raise SizingError(f"{point}: ngspice gave no operating point")
+        if len(maximum) != len(MAXIMUM_FIELDS) or len(minimum) != len(MINIMUM_FIELDS) + len(kinds):
+            raise SizingError(f"{point}: ngspice printed a row of the wrong length")
+        if not all(math.isfinite(value) for value in maximum + minimum):
+            raise SizingError(f"{point}: ngspice printed nan or inf")
+        i_q, v_tail, i_direct, i_residual = maximum
+        i_load, i_leak, v_out, v_ocm, eta = minimum[:len(MINIMUM_FIELDS)]
+        values = dict(zip(kinds, minimum[len(MINIMUM_FIELDS):]))
+        result[point] = Bias(
+            i_q=abs(i_q), v_tail=v_tail, i_direct=abs(i_direct), i_residual=abs(i_residual),
+            i_load=abs(i_load), i_leak=abs(i_leak), v_out=v_out, v_ocm=v_ocm, eta_load=eta,
+            r_e=group_resistance("RE", values) / 2,
+            r_load=group_resistance("RL1", values),
+            r_sense=group_resistance("RS1", values),
+        )
+    return result
+
+
+def simulate_corner(corner, points, netlist, library, folder):
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "bias.spice").write_text(bias_deck(corner, points, netlist, library))
+    try:
+        result = subprocess.run(["ngspice", "-b", "bias.spice"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SizingError("ngspice not found on PATH") from None
+    if result.returncode != 0:
+        errors = [line.strip() for line in result.stdout.splitlines() if "error" in line.lower()]
+        reason = f": {errors[0]}" if errors else ""
+        raise SizingError(f"corner {corner}: ngspice exited with {result.returncode}{reason}")
+    return read_rows(result.stdout, points, corner)
+
+
+def check_netlist(netlist):
+    """Refuses a netlist whose transistor units differ from the device list in W or L."""
+    if not netlist.is_file():
+        raise SizingError(f"netlist {netlist} missing; run make netlists")
+    sizes = {}
+    for line in re.sub(r"\n\+", " ", netlist.read_text()).splitlines():
+        match = re.match(r"X(\S+)\s.*?\sL=(\S+)\s+W=(\S+)", line)
+        if match:
+            sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    for kind, label, _, _, unit_width, length in agc_stage.instances():
+        if kind != "mos":
+            continue
+        if label not in sizes:
+            raise SizingError(f"netlist {netlist} lacks {label} of the device list")
+        if not (math.isclose(sizes[label][0], length, rel_tol=1e-3)
+                and math.isclose(sizes[label][1], unit_width, rel_tol=1e-3)):
+            raise SizingError(f"netlist {netlist} has {label} at L={sizes[label][0]:g} W={sizes[label][1]:g}, "
+                              f"the device list at L={length:g} W={unit_width:.4g}; run make netlists")
+
+
+def simulate_bias(points, netlist=NETLIST):
+    """Bias of the stage at each point, one ngspice run per corner."""
+    netlist = Path(netlist)
+    check_netlist(netlist)
+    try:
+        library = kit_library()
+    except CharacteriseError as error:
+        raise SizingError(str(error)) from None
+
+    corners = {}
+    for point in points:
+        corners.setdefault(point.corner, []).append(point)
+    with tempfile.TemporaryDirectory(prefix="sizing-") as scratch:
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            runs = [pool.submit(simulate_corner, corner, listed, netlist.resolve(), library, Path(scratch) / corner)
+                    for corner, listed in corners.items()]
+            result = {}
+            for run in runs:
+                result.update(run.result())
+    return {point: result[point] for point in points}
+
+
+def steering_gm_over_id(point, bias):
+    """gm/I_D of one steering device at balance, I_ctl / 2 each, which is 1 / (n V_T)."""
+    i_ctl = bias.i_load / diode_ratio()
+    return device_point("MSD", point, i_ctl / 2, SATURATED).gm_over_id
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One half of the stage at one end of V_AGC."""
+
+    pair_gm: float
+    direct_gm: float
+    r_out: float
+    r_diode: float
+    gain: float
+
+
+def stage(point, bias, end, load_scale=1.0):
+    """The gain law at the "maximum" or "minimum" gain end of V_AGC.
+
+    G = (R_out || r_d) / (R_e + 1/gm) with R_out = R_L || r_o,MP || r_o,M (1 + gm R_e) || R_sense."""
+    currents = {"maximum": (bias.i_direct, bias.i_residual), "minimum": (bias.i_leak, bias.i_load)}
+    if end not in currents:
+        raise ValueError(f"end {end!r} is neither maximum nor minimum")
+    direct_current, load_current = currents[end]
+    pair = device_point("M1", point, bias.i_q, bias.v_out - bias.v_tail)
+    direct = device_point("MP1", point, direct_current, point.vdd - bias.v_out)
+    load = device_point("MD1", point, load_current, SATURATED, load_scale)
+
+    r_pair = (1 + pair.gm * bias.r_e) / pair.gds
+    r_out = 1 / (1 / bias.r_load + direct.gds + 1 / r_pair + 1 / bias.r_sense)
+    r_diode = 1 / (load.gm * (1 + bias.eta_load))
+    gain = parallel(r_out, r_diode) / (bias.r_e + 1 / pair.gm)
+    return Stage(pair.gm, direct.gm, r_out, r_diode, gain)
+
+
+def maximum_gain_db(point, bias):
+    return DB_PER_NEPER * math.log(stage(point, bias, "maximum").gain)
+
+
+def gain_range_db(point, bias, load_scale=1.0):
+    """Maximum over minimum gain, each end with its own R_out and r_d."""
+    return DB_PER_NEPER * math.log(stage(point, bias, "maximum", load_scale).gain
+                                   / stage(point, bias, "minimum", load_scale).gain)
+
+
+def overload(bias):
+    """Differential input at which one side of the pair takes both tail currents, 2 R_e I_q."""
+    return 2 * bias.r_e * bias.i_q
+
+
+def slope_db_per_volt(point, bias):
+    """The steep-part slope -8.68 / (n V_T) of the steering pair."""
+    return -DB_PER_NEPER * steering_gm_over_id(point, bias)
+
+
+@dataclass(frozen=True)
+class Noise:
+    terms: dict
+    density: float
+    resistance: float
+
+
+def noise(point, bias):
+    """Differential input-referred noise at maximum gain, V/rtHz, and its resistance v_n^2 / 4kT."""
+    four_kt = 4 * BOLTZMANN * (point.temp + ZERO_CELSIUS)
+    half = stage(point, bias, "maximum")
+    transconductance = 1 / (bias.r_e + 1 / half.pair_gm)
+    terms = {
+        "degeneration": four_kt * 2 * bias.r_e,
+        "pair": 2 * four_kt * GAMMA / half.pair_gm,
+        "split tails": 2 * 2 * CHARGE * bias.i_q * bias.r_e**2,
+        "direct path": 2 * four_kt * GAMMA * half.direct_gm / transconductance**2,
+        "loads and sense": 2 * four_kt / (half.r_out * transconductance**2),
+    }
+    power = sum(terms.values())
+    return Noise(terms, math.sqrt(power), power / four_kt)
+
+
+@dataclass(frozen=True)
+class Window:
+    floor: float
+    ceiling: float
+    target: float
+
+    @property
+    def margin(self):
+        return min(self.ceiling - self.target, self.target - self.floor)
+
+    @property
+    def inside(self):
+        return self.margin > 0
+
+
+def window(point, bias):
+    """Output window: V_DS(tail) + V_DS,sat(M1) up to VDD - V_SD,sat(MQ) - V_GS(MD at I_D,max).
+
+    V_DS,sat is taken as 2 / (gm/I_D), the overdrive in strong inversion and 2 n V_T in weak.
+    The load's V_GS gains its body effect as eta V_SB, linear from the operating point, which
+    reads about 5 mV low at tt."""
+    pair = device_point("M1", point, bias.i_q, bias.v_out - bias.v_tail)
+    load = device_point("MD1", point, bias.i_load, SATURATED)
+    load_vgs = load.vgs + bias.eta_load * bias.v_out
+
+    # a triode MQ is read at the table's lowest V_DS
+    source_vds = max(point.vdd - bias.v_out - load_vgs, min(DRAIN_VOLTAGES))
+    source = device_point("MQ", point, 2 * bias.i_load, source_vds)
+    return Window(floor=bias.v_tail + 2 / pair.gm_over_id,
+                  ceiling=point.vdd - 2 / source.gm_over_id - load_vgs,
+                  target=bias.v_ocm)
+
+
+def worst_window(windows):
+    """The point whose target sits closest to, or furthest past, an edge of its window."""
+    return min(windows, key=lambda point: windows[point].margin)
+
+
+def below(values, limit):
+    """Points whose value falls below the limit, lowest first."""
+    return sorted((point for point in values if values[point] < limit), key=lambda point: values[point])
+
+
+@dataclass(frozen=True)
+class Figures:
+    maximum_gain_db: float
+    overload: float
+    noise: Noise
+    slope: float
+    window: Window
+    range_db: float
+    quarter_range_db: float
+
+
+def figures(point, bias):
+    return Figures(
+        maximum_gain_db=maximum_gain_db(point, bias),
+        overload=overload(bias),
+        noise=noise(point, bias),
+        slope=slope_db_per_volt(point, bias),
+        window=window(point, bias),
+        range_db=gain_range_db(point, bias),
+        quarter_range_db=gain_range_db(point, bias, QUARTER),
+    )
+
+
+def report(results, nominal, range_min):
+    lines = []
+    typical = results[nominal]
+    lines.append(f"At {nominal}:")
+    lines.append(f"  maximum gain        {typical.maximum_gain_db:.2f} dB")
+    lines.append(f"  overload 2 R_e I_q  {typical.overload * 1e3:.0f} mV differential")
+    terms = ", ".join(f"{name} {math.sqrt(value) * 1e9:.2f}" for name, value in typical.noise.terms.items())
+    lines.append(f"  noise               {typical.noise.density * 1e9:.2f} nV/rtHz, R_n {typical.noise.resistance:.0f} ohm "
+                 f"({terms} nV/rtHz)")
+    lines.append(f"  slope               {typical.slope:.0f} dB/V")
+    lines.append(f"  window              {typical.window.floor:.3f} to {typical.window.ceiling:.3f} V, "
+                 f"target {typical.window.target:.3f} V")
+    lines.append(f"  range               {typical.range_db:.1f} dB, {typical.quarter_range_db:.1f} dB with the load W at a quarter")
+    lines.append("")
+
+    header = (f"{'point':<18}{'G_max':>7}{'overload':>9}{'v_n':>6}{'R_n':>6}{'slope':>7}"
+              f"{'floor':>7}{'ceiling':>8}{'target':>7}{'inside':>7}{'range':>7}{'quarter':>8}")
+    lines.append(header)
+    lines.append(f"{'':<18}{'dB':>7}{'mV':>9}{'nV':>6}{'ohm':>6}{'dB/V':>7}{'V':>7}{'V':>8}{'V':>7}{'':>7}{'dB':>7}{'dB':>8}")
+    for point, figure in results.items():
+        if point == nominal:
+            continue
+        lines.append(
+            f"{str(point):<18}{figure.maximum_gain_db:>7.2f}{figure.overload * 1e3:>9.0f}"
+            f"{figure.noise.density * 1e9:>6.2f}{figure.noise.resistance:>6.0f}{figure.slope:>7.0f}"
+            f"{figure.window.floor:>7.3f}{figure.window.ceiling:>8.3f}{figure.window.target:>7.3f}"
+            f"{'yes' if figure.window.inside else 'NO':>7}{figure.range_db:>7.1f}{figure.quarter_range_db:>8.1f}"
+        )
+    lines.append("")
+
+    points = {point: figure for point, figure in results.items() if point != nominal}
+    worst = worst_window({point: figure.window for point, figure in points.items()})
+    lines.append(f"Worst window: {worst}, margin {points[worst].window.margin * 1e3:.0f} mV")
+    quarter = {point: figure.quarter_range_db for point, figure in points.items()}
+    failing = below(quarter, range_min)
+    lowest = min(quarter, key=quarter.get)
+    if failing:
+        listed = ", ".join(f"{point} ({quarter[point]:.1f} dB)" for point in failing)
+        lines.append(f"Quarter-W range below {range_min:g} dB at {len(failing)} of {len(quarter)} points: {listed}")
+    else:
+        lines.append(f"Quarter-W range below {range_min:g} dB at none of the {len(quarter)} points; "
+                     f"lowest {quarter[lowest]:.1f} dB at {lowest}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m agc_primitives.sizing", description=__doc__)
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    arguments = parser.parse_args(argv)
+
+    wanted = specification()
+    points = (wanted.nominal, *wanted.points)
+    try:
+        biases = simulate_bias(points, arguments.netlist)
+        results = {point: figures(point, biases[point]) for point in points}
+    except (SizingError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(report(results, wanted.nominal, wanted.range_min))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,297 @@
+import math
+import re
+import subprocess
+
+import pytest
+
+from agc_primitives import sizing
+from agc_primitives.characterise import SPICE_INIT, kit_library
+
+# V_AGC over the steep part at tt, in 10 mV steps
+SWEEP = [round(-0.3 + 0.01 * step, 2) for step in range(31)]
+IN_CIRCUIT_DRIVE = 0.02  # V, differential DC input that reads R_e in the stage
+
+
+def bench_elements():
+    """The gain bench up to its control block: parameters, drive, loads and the stage."""
+    text = sizing.BENCH.read_text()
+    return text[:text.index(".control")].splitlines()[1:]
+
+
+def deck(netlist, point, sweep):
+    settings = sizing.bench()
+    low = settings.agc_common - settings.agc_span / 2
+    high = settings.agc_common + settings.agc_span / 2
+    lines = [
+        "* sizing against ngspice",
+        f".lib {kit_library()} {point.corner}",
+        f".include {netlist}",
+        *bench_elements(),
+        ".control",
+        "set num_threads=1",
+        f"option temp={point.temp:g}",
+        f"alter VDD dc={point.vdd:g}",
+        f"alter VAP dc={low:g}",
+        f"alter VAN dc={high:g}",
+        "op",
+        f"let iq = {sizing.total('MT1', 'id')}",
+        f"let gdspair = {sizing.total('M1', 'gds')}",
+        f"let gdsdirect = {sizing.total('MP1', 'gds')}",
+        f"let vdsatpair = {sizing.vector('M1_0', 'vdsat')}",
+        "let vtail = v(xdut.s1)",
+        "echo \"maximum $&iq $&gdspair $&gdsdirect $&vdsatpair $&vtail\"",
+        "ac lin 1 10meg 10meg",
+        "let gain = db(v(outp) - v(outn))",
+        "echo \"gain_maximum $&gain\"",
+        "noise v(outp,outn) VIN lin 1 10meg 10meg",
+        "let density = inoise_spectrum",
+        "echo \"noise $&density\"",
+        f"alter VIN dc={IN_CIRCUIT_DRIVE:g}",
+        "op",
+        "let rdeg = abs(v(xdut.s1, xdut.s2) / (@r.xdut.xre_0.x0.rbody[i] + @r.xdut.xre_1.x0.rbody[i]))",
+        "echo \"degeneration $&rdeg\"",
+        "alter VIN dc=0",
+    ]
+    for v_agc in SWEEP if sweep else ():
+        lines += [
+            f"alter VAP dc={settings.agc_common + v_agc / 2:g}",
+            f"alter VAN dc={settings.agc_common - v_agc / 2:g}",
+            "op",
+            "ac lin 1 10meg 10meg",
+            "let gain = db(v(outp) - v(outn))",
+            f"echo \"sweep {v_agc:g} $&gain\"",
+        ]
+    lines += [
+        f"alter VAP dc={high:g}",
+        f"alter VAN dc={low:g}",
+        "op",
+        f"let vdsatsource = abs({sizing.vector('MQ_0', 'vdsat')})",
+        "let vgsload = v(xdut.a) - v(outp)",
+        "let vocm = v(vocm)",
+        "echo \"minimum $&vdsatsource $&vgsload $&vocm\"",
+        "ac lin 1 10meg 10meg",
+        "let gain = db(v(outp) - v(outn))",
+        "echo \"gain_minimum $&gain\"",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+NAMES = {
+    "maximum": ("iq", "gds_pair", "gds_direct", "vdsat_pair", "v_tail"),
+    "gain_maximum": ("gain_maximum",),
+    "noise": ("noise",),
+    "degeneration": ("r_degeneration",),
+    "minimum": ("vdsat_source", "vgs_load", "v_ocm"),
+    "gain_minimum": ("gain_minimum",),
+}
+
+
+def simulate(folder, netlist, point, sweep):
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "deck.spice").write_text(deck(netlist, point, sweep))
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+
+    values, curve = {}, []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] in NAMES:
+            values.update(zip(NAMES[fields[0]], map(float, fields[1:]), strict=True))
+        elif fields and fields[0] == "sweep":
+            curve.append((float(fields[1]), float(fields[2])))
+    assert set(values) == {name for names in NAMES.values() for name in names}, result.stdout[-2000:]
+    values["curve"] = curve
+    return values
+
+
+def quarter_width(text):
+    """The stage netlist with every unit of MD1 and MD2 at a quarter of its W."""
+    labels = set(sizing.unit_labels("MD1") + sizing.unit_labels("MD2"))
+
+    def scale(match):
+        if match.group(2) not in labels:
+            return match.group(0)
+        return f"{match.group(1)}{float(match.group(3)) * sizing.QUARTER:g}"
+
+    result = re.sub(r"^(X(\S+)\s.*?\sW=)([0-9.]+)", scale, text, flags=re.MULTILINE)
+    assert result.count(" W=") == text.count(" W=") and result != text
+    return result
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    if not sizing.NETLIST.is_file():
+        subprocess.run(["make", "netlists"], cwd=sizing.ROOT, check=True, capture_output=True)
+    sizing.check_netlist(sizing.NETLIST)
+    return sizing.NETLIST
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return sizing.specification().nominal
+
+
+@pytest.fixture(scope="module")
+def bias(netlist, nominal):
+    return sizing.simulate_bias([nominal], netlist)[nominal]
+
+
+@pytest.fixture(scope="module")
+def simulated(netlist, nominal, tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("stage"), netlist, nominal, sweep=True)
+
+
+@pytest.fixture(scope="module")
+def quarter(netlist, nominal, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("quarter")
+    modified = folder / "agc_stage_quarter.spice"
+    modified.write_text(quarter_width(netlist.read_text()))
+    return simulate(folder, modified, nominal, sweep=False)
+
+
+def steepest(curve):
+    return min((gain - before) / (v_agc - previous) for (previous, before), (v_agc, gain) in zip(curve, curve[1:]))
+
+
+TABLE_GDS = ("r_o of M1 (L = 0.5 um) and MP (L = 1 um) come from the table's nearest L, 0.35 and 0.7 um, "
+             "and from its largest V_DS, 0.4 V, against 0.84 V on MP: R_out reads 37% low at tt")
+
+
+@pytest.mark.xfail(strict=True, reason=f"known miss, 3.0 dB low: {TABLE_GDS}")
+def test_maximum_gain(bias, nominal, simulated):
+    # the law neglects the output pole, 0.8 dB down at 10 MHz
+    assert sizing.maximum_gain_db(nominal, bias) == pytest.approx(simulated["gain_maximum"], abs=1.5)
+
+
+def test_maximum_gain_stays_within_its_known_miss(bias, nominal, simulated):
+    # the table's gds reads R_out low, so the law reads up to 4.5 dB low and never high
+    assert -4.5 < sizing.maximum_gain_db(nominal, bias) - simulated["gain_maximum"] < 0
+
+
+def test_gain_law_holds_with_the_simulated_output_resistances(bias, nominal, simulated):
+    half = sizing.stage(nominal, bias, "maximum")
+    r_pair = (1 + half.pair_gm * bias.r_e) / simulated["gds_pair"]
+    r_out = 1 / (1 / bias.r_load + simulated["gds_direct"] + 1 / r_pair + 1 / bias.r_sense)
+    gain = sizing.parallel(r_out, half.r_diode) / (bias.r_e + 1 / half.pair_gm)
+
+    # the output pole, 0.8 dB down at 10 MHz, and the pair's body effect
+    assert 20 * math.log10(gain) == pytest.approx(simulated["gain_maximum"], abs=1.5)
+
+
+@pytest.mark.xfail(strict=True, reason=f"known miss, about 3.5 dB low: {TABLE_GDS}")
+def test_gain_range(bias, nominal, simulated):
+    # the output pole lowers the maximum gain by 0.8 dB at 10 MHz
+    assert sizing.gain_range_db(nominal, bias) == pytest.approx(
+        simulated["gain_maximum"] - simulated["gain_minimum"], abs=1.5)
+
+
+def test_gain_range_stays_within_its_known_miss(bias, nominal, simulated):
+    # the table's gds reads R_out low at maximum gain, so the law reads up to 5 dB low and never high
+    assert -5 < sizing.gain_range_db(nominal, bias) - (simulated["gain_maximum"] - simulated["gain_minimum"]) < 0
+
+
+@pytest.mark.xfail(strict=True, reason="known miss, -128 against -101 dB/V: the asymptote needs gm_d in "
+                                       "proportion to I_D and R_out gm_d >> 1 at once, and gm/I_D of the MOS "
+                                       "loads falls from 28 to 22 per volt as I_D rises, so the curve stays shallower")
+def test_slope(bias, nominal, simulated):
+    # n read from the table at the balance current; differences over 10 mV
+    assert sizing.slope_db_per_volt(nominal, bias) == pytest.approx(steepest(simulated["curve"]), rel=0.15)
+
+
+def test_slope_stays_within_its_known_miss(bias, nominal, simulated):
+    # the asymptote is steeper than the curve, by less than half again
+    assert 1.0 < sizing.slope_db_per_volt(nominal, bias) / steepest(simulated["curve"]) < 1.5
+
+
+def test_noise_at_maximum_gain(bias, nominal, simulated):
+    law = sizing.noise(nominal, bias)
+    four_kt = 4 * sizing.BOLTZMANN * (nominal.temp + sizing.ZERO_CELSIUS)
+
+    # gamma 2/3 of long channels against the model's short-channel noise, and 2 q I_q for tails in moderate inversion
+    assert law.density == pytest.approx(simulated["noise"], rel=0.2)
+    assert law.resistance == pytest.approx(simulated["noise"] ** 2 / four_kt, rel=0.4)
+
+
+def test_overload(bias, simulated):
+    # I_q read at M1's drains against the tails, and R_e from a lone resistor against the stage
+    assert sizing.overload(bias) == pytest.approx(simulated["r_degeneration"] * simulated["iq"], rel=0.01)
+
+
+def test_window(bias, nominal, simulated):
+    law = sizing.window(nominal, bias)
+
+    # V_DS,sat as 2 / (gm/I_D) reads about 20 mV above the model's vdsat
+    assert law.floor == pytest.approx(simulated["v_tail"] + simulated["vdsat_pair"], abs=0.03)
+    assert law.ceiling == pytest.approx(nominal.vdd - simulated["vdsat_source"] - simulated["vgs_load"], abs=0.03)
+    assert law.target == pytest.approx(simulated["v_ocm"], abs=0.001)
+    assert law.inside
+
+
+@pytest.mark.xfail(strict=True, reason=f"known miss, about 4 dB low: {TABLE_GDS}")
+def test_quarter_width_range(bias, nominal, quarter):
+    # the output pole lowers the maximum gain by 0.5 dB at 10 MHz
+    assert sizing.gain_range_db(nominal, bias, sizing.QUARTER) == pytest.approx(
+        quarter["gain_maximum"] - quarter["gain_minimum"], abs=1.5)
+
+
+def test_quarter_width_range_stays_within_its_known_miss(bias, nominal, quarter):
+    # the law reads low and the quarter W lowers both
+    law = sizing.gain_range_db(nominal, bias, sizing.QUARTER)
+    assert -5.5 < law - (quarter["gain_maximum"] - quarter["gain_minimum"]) < 0
+    assert law < sizing.gain_range_db(nominal, bias) - 1
+
+
+def test_window_judges_the_target_at_both_edges():
+    assert not sizing.Window(floor=0.2, ceiling=0.5, target=0.5001).inside
+    assert sizing.Window(floor=0.2, ceiling=0.5, target=0.4999).inside
+    assert not sizing.Window(floor=0.2, ceiling=0.5, target=0.1999).inside
+    assert sizing.Window(floor=0.2, ceiling=0.5, target=0.2001).inside
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_window_in_either_order(order):
+    hot = sizing.Point("fs", 85, 1.08)
+    cold = sizing.Point("tt", -20, 1.2)
+    windows = [(hot, sizing.Window(0.25, 0.30, 0.39)), (cold, sizing.Window(0.21, 0.46, 0.35))]
+    assert sizing.worst_window(dict(windows[::order])) == hot
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_points_below_the_range_limit_in_either_order(order):
+    low = sizing.Point("fs", 85, 1.08)
+    lower = sizing.Point("fs", 85, 1.2)
+    high = sizing.Point("tt", -20, 1.2)
+    ranges = [(low, 23.99), (high, 24.01), (lower, 22.5)]
+    assert sizing.below(dict(ranges[::order]), 24) == [lower, low]
+
+
+def test_unknown_corner_refused():
+    with pytest.raises(ValueError, match="'nokit'"):
+        sizing.Point("nokit", 27, 1.2)
+
+
+def test_untabulated_temperature_refused():
+    with pytest.raises(ValueError, match="temperature 25 C"):
+        sizing.Point("tt", 25, 1.2)
+
+
+def test_garbled_spice_number_refused():
+    assert sizing.spice_number("20u") == pytest.approx(20e-6)
+    with pytest.raises(sizing.SizingError, match="'20x'"):
+        sizing.spice_number("20x")
+
+
+def test_nearest_tabulated_length():
+    assert sizing.table_length(0.5) == 0.35
+    assert sizing.table_length(1.0) == 0.7
+    assert sizing.table_length(2.0) == 2.0
+
+
+def test_netlist_out_of_step_with_the_device_list_refused(tmp_path, netlist):
+    stale = tmp_path / "agc_stage.spice"
+    stale.write_text(quarter_width(netlist.read_text()))
+    with pytest.raises(sizing.SizingError, match="MD1_0"):
+        sizing.check_netlist(stale)

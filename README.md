@@ -4,9 +4,11 @@ A Python library (`agc_primitives`) that compiles matched SKY130 layout primitiv
 
 Each primitive is one placement record under `cells/`. The tiler draws it into GDS with klayout.db and the netlister writes its SPICE subcircuit, both from the same record, so LVS between the two checks the tiler against the netlister. Our own structure check then reads the written GDS and refuses a cell whose guard ring is open or missing, whose rows do not end in dummies, or whose matched devices do not share a centroid within one grid step (5 nm).
 
+The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by the gain bench (`benches/gain.sp`, with its post script `measure/gain.py`). Its layout comes later. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
+
 ## Fresh machine
 
-The main job builds every layout and netlist from source, runs the structure check and signs off:
+The main job builds every layout and netlist from source (the schematics are netlisted by xschem, one at a time), runs the structure check and signs off:
 
     make
 
@@ -22,6 +24,8 @@ Both need Python 3.11 with the packages in `pyproject.toml` (klayout, numpy, jin
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction, the specification's benches and the faults |
 | KLayout's Python module (`klayout.db`) | drawing the layouts |
+| xschem | netlisting the schematics |
+| ngspice | the device characterisation, the sizing comparisons and the benches |
 | sky130A in `$PDK_ROOT` | the kit's devices, rules and models |
 
 `make` runs `signoff run signoff/agc_stage.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list (`signoff/pending`), which CI prints at the end of every run.
@@ -85,6 +89,9 @@ Tap rings have no device, and the sign-off's LVS refuses an analog cell whose sc
 |---|---|
 | `agc_primitives/` | placement records and their parser, device table, layers and rules, units, tiler, netlister, structure check, build command |
 | `cells/` | placement records, one per primitive size |
+| `schematics/` | xschem schematics and the scripts that write them |
+| `benches/` | ngspice decks for sign-off |
+| `measure/` | post scripts that sign-off runs after each bench run; they import nothing of ours |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the primitive size table and its generator |
 | `studies/` | short calculations that the design notes cite |
