@@ -24,8 +24,9 @@ First review
      - high
      - R_out enters the gain law and the sizing code. The direct path sits at the rail with
        L = 1 um, M1 is wide, and the outputs are held near 0.37 V.
-     - The gain rows at all 30 points on the schematic in sign-off (range 25.1 to 32.9 dB);
-       ``tests/test_sizing.py`` compares the law's maximum gain with ngspice.
+     - The gain rows at all 30 points on the schematic in sign-off (range 26.0 to 31.0 dB);
+       ``tests/test_sizing.py`` compares the law's maximum gain with ngspice (the law reads about
+       3 dB low because of the device table, a listed miss).
    * - 2
      - The gain control works backwards: with the diode path on AGCP the gain rose with V_AGC,
        and benches placed by the pin table would measure HD3 at maximum gain.
@@ -38,7 +39,8 @@ First review
        0.25 V target.
      - high
      - The steering pair left the output stack. The sizing code computes both bounds at all 30
-       points with the characterised devices.
+       points with the characterised devices; it puts the target outside the window at fs,
+       1.08 V, where the schematic still meets every gain row.
      - ``agc_primitives/sizing.py`` and ``tests/test_sizing.py``; the gain and supply rows at all
        30 points.
    * - 4
@@ -47,7 +49,7 @@ First review
      - high
      - The CM loop holds the output common mode; its tail is set through a current mirror so that
        it keeps its range at every corner (``doc/agc_stage.rst``).
-     - cm_shift rows at 30 points (worst 6.9 mV) and under mismatch (worst 0.50 mV) on the
+     - cm_shift rows at 30 points (worst 19.1 mV) and under mismatch (worst 1.04 mV) on the
        schematic.
    * - 5
      - No row sees an unstable or wrongly started CM loop.
@@ -66,9 +68,9 @@ First review
      - medium
      - The design is not weakened. The fault is planted and the sizing code predicts the patched
        range at all 30 points.
-     - The fault ``diode_quarter_width`` is caught in sign-off by gain_range at fs, 85 C, 1.08 V
-       (23.5 dB), with 0.5 dB of margin; ``tests/test_sizing.py`` compares the predicted quarter-W
-       range with ngspice at tt.
+     - The fault ``diode_quarter_width`` runs in sign-off and is not caught by gain_range (a listed
+       miss, see the third review); ``tests/test_sizing.py`` compares the predicted quarter-W range
+       with ngspice at tt (the law reads low, a listed miss).
    * - 8
      - "One dummy dropped" cannot be planted through a record.
      - medium
@@ -84,7 +86,7 @@ First review
      - The output pole reaches into the 10 MHz rows.
      - medium
      - Rows measured at 10 MHz with 0.5 pF per output; the bandwidth row is a stretch row.
-     - The gain bench; bandwidth 20.8 to 38.9 MHz on the schematic, recorded as unmet.
+     - The gain bench; bandwidth 20.7 to 26.0 MHz on the schematic, recorded as unmet.
 
 Second review
 -------------
@@ -157,3 +159,78 @@ case stands in ``signoff/pending`` until the part that carries it is built.
        transistor corners for gain, noise and HD3, and a miss there is kept as a row.
      - ``studies/noise_budget.py`` (9.8 and 11.0 nV/rtHz; it gives the plan's 6.3 nV/rtHz at the
        plan's point). The crossing runs are not built yet. Pending under ``crossings:*``.
+
+Third review
+------------
+
+The changes made during the first schematic study (NMOS source-follower loads, the CM loop setting
+the steering tail through a current mirror, longer MQ and steering pair, the stated AGC common
+mode) went to a reviewer with no part in them, with the requirements and the plan. The reviewer
+rebuilt the circuit from the change note and ran it in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - The CM loop oscillated at every corner: 19 to 60 dB of DC loop gain, unity gain at 7.5 to
+       42 MHz, phase at unity gain -168 to -344 degrees; at tt, 27 C, 1.2 V the output common
+       mode sat in a 1.09 V peak-to-peak limit cycle at 10 MHz after the supply ramp.
+     - high
+     - The loop now corrects the outputs through small trim sources (MTP1, MTP2) right at the
+       outputs, with the steering tail fixed, a 200/20 NMOS capacitor on CMO to VSS, and the
+       dominant pole at CMO (``doc/agc_stage.rst``).
+     - Start-up and 10 uA CM-step transients outside sign-off at eight corner, temperature and
+       supply combinations and both control ends: all settled. The settle bench is not built yet
+       (pending ``startup_settle``, ``cm_loop_overshoot``).
+   * - 2
+     - HD3 at minimum gain read -38.1 to -39.9 dBc at every point at -20 C: x = i_sig/I_D was
+       0.39, and the tails at 0.136 V of V_DS delivered 447 uA and raised the signal current.
+     - high
+     - Not fixed yet. The present sizing feeds the loads less at minimum gain (about 270 uA), so
+       the row is at greater risk. Saturating the tails and bringing x to 0.3 or below is the
+       suggested fix, with maximum gain and noise checked again.
+     - The hd3 bench is not built yet (pending ``agc_stage:spec:hd3``).
+   * - 3
+     - At fs, 85 C the conducting steering device had only 26 mV of V_SD, so the other kept 1/60
+       of the tail and the loads loaded each output with about 3.7 kohm: maximum gain 14.7 dB,
+       linearity 1.98 dB.
+     - medium
+     - The four NMOS steering mirrors widened from 10 to 40 um.
+     - The gain rows in sign-off at all 30 points: linearity at most 1.44 dB, maximum gain at
+       least 18.5 dB.
+   * - 4
+     - The fault "diode-load W cut to a quarter" escapes: a source-driven NMOS in weak inversion
+       has r_d near V_T/I_D whatever its width, and the quarter width kept 27.6 dB or more once
+       fault 3 was fixed.
+     - medium
+     - The design is not weakened. The gain_range entry stays and is listed as a miss (24.6 dB at
+       its worst point on the present sizing); a second entry catches the same patch on cm_shift.
+       The library's load primitive must become an NMOS pair with a common drain and gate.
+     - The fault entries ``diode_quarter_width`` (a listed miss) and
+       ``diode_quarter_width_cm_shift`` in sign-off; pending ``primitives:nmos_load_pair``.
+   * - 5
+     - The CM loop's DC gain at minimum gain and 1.08 V was 23.3 dB at fs, -20 C and 18.9 dB at
+       fs, 85 C, below the 30 dB the plan asks for, because node A sat at 0.985 V and MQ had
+       0.094 V of V_SD.
+     - medium
+     - The loop was rebuilt (fault 1), so the figure no longer applies as measured; it has not been
+       measured on the present loop.
+     - Pending as ``review:cm_loop_gain``.
+   * - 6
+     - The error amplifier's tail had 23 to 44 mV across it at ss and sf, -20 C, 1.08 V and gave
+       2.1 to 3.6 uA of its 10 uA (with the reviewer's assumed sizes).
+     - low
+     - The error pair widened to 100/1. At sf, -20 C, 1.08 V its tail now has 0.1 V and gives
+       6 uA, enough for the loop to hold the outputs within 5 mV of VOCM there.
+     - An operating-point run outside sign-off at sf and ss, -20 C, 1.08 V.
+
+The reviewer also found sound: the output headroom (M1 with at least 0.206 V of V_DS against a
+V_DS,sat of at most 0.092 V at 1.08 V), the sense of V_AGC at all 30 points, the CM shift from the
+DC sweep (at most 5.3 mV), noise at maximum gain (at most 8.1 nV/rtHz, before the trim sources)
+and the supply current (1.05 to 1.11 mA).
