@@ -217,9 +217,9 @@ def extract(layout: db.Layout, top: db.Cell) -> tuple[list[Mos], dict[int, str]]
     devices = []
     for device in circuit.each_device():
         if device.device_class().name == "RES":
-            devices.append(segment(device, bodies, layout.dbu))
+            devices.append(placed(device, bodies, layout.dbu, "resistor body", Segment, ("A", "B")))
         else:
-            devices.append(channel(device, gates, layout.dbu))
+            devices.append(placed(device, gates, layout.dbu, "gate", Mos, ("G", "S", "D")))
     names = {net.cluster_id: net.expanded_name() for net in circuit.each_net()}
     return devices, names
 
@@ -234,30 +234,15 @@ def shape_of(device: db.Device, shapes: list[db.Polygon], dbu: float, what: str)
     return boxes[0]
 
 
-def segment(device: db.Device, bodies: list[db.Polygon], dbu: float) -> "Segment":
-    box = shape_of(device, bodies, dbu, "resistor body")
-    nets = [device.net_for_terminal(terminal) for terminal in ("A", "B")]
+def placed(device: db.Device, shapes: list[db.Polygon], dbu: float, what: str, kind, terminals):
+    """The device as kind(*terminal nets, position in nm) from its shape in the layout."""
+    box = shape_of(device, shapes, dbu, what)
+    nets = [device.net_for_terminal(terminal) for terminal in terminals]
     if None in nets:
-        raise CheckError(f"extraction failed (resistor {device.expanded_name()} has an unconnected end)")
-    nm = Fraction(repr(dbu)) * 1000
-    return Segment(
-        *(net.cluster_id for net in nets),
-        x=Fraction(box.left + box.right, 2) * nm,
-        y=Fraction(box.bottom + box.top, 2) * nm,
-        bottom=box.bottom * nm,
-        top=box.top * nm,
-    )
-
-
-def channel(device: db.Device, gates: list[db.Polygon], dbu: float) -> Mos:
-    box = shape_of(device, gates, dbu, "gate")
-
-    nets = [device.net_for_terminal(terminal) for terminal in ("G", "S", "D")]
-    if None in nets:
-        raise CheckError(f"extraction failed (device {device.expanded_name()} has an unconnected terminal)")
+        raise CheckError(f"extraction failed ({what} of {device.expanded_name()} has an unconnected terminal)")
 
     nm = Fraction(repr(dbu)) * 1000
-    return Mos(
+    return kind(
         *(net.cluster_id for net in nets),
         x=Fraction(box.left + box.right, 2) * nm,
         y=Fraction(box.bottom + box.top, 2) * nm,
