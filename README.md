@@ -6,6 +6,8 @@ Each primitive is one placement record under `cells/`. The tiler draws it into G
 
 The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by the gain bench (`benches/gain.sp`, with its post script `measure/gain.py`). Its layout comes later. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
 
+The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 -m agc_primitives.sizing`). The table, `agc_primitives/data/device_table.csv`, is written by `python3 -m agc_primitives.characterise` with ngspice and is committed; its tests compare it with a fresh ngspice run at two points.
+
 ## Fresh machine
 
 The main job builds every layout and netlist from source (the schematics are netlisted by xschem, one at a time), runs the structure check and signs off:
