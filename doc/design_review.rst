@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the forward-AGC stage went through two reviews before any of the stage was built, and
-the changes made during the first schematic study went through a third. Each row gives the failing
+the changes made during the first schematic study went through a third and a fourth. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A part
 that is not built yet is named as such, and its case stands in ``signoff/pending``.
 
@@ -24,7 +24,7 @@ First review
      - high
      - R_out enters the gain law and the sizing code. The direct path sits at the rail with
        L = 1 um, M1 is wide, and the outputs are held near 0.37 V.
-     - The gain rows at all 30 points on the schematic in sign-off (range 26.0 to 31.0 dB);
+     - The gain rows at all 30 points on the schematic in sign-off (range 25.6 to 31.0 dB);
        ``tests/test_sizing.py`` compares the law's maximum gain with ngspice (the law reads about
        3 dB low because of the device table, a listed miss).
    * - 2
@@ -49,7 +49,7 @@ First review
      - high
      - The CM loop holds the output common mode; its tail is set through a current mirror so that
        it keeps its range at every corner (``doc/agc_stage.rst``).
-     - cm_shift rows at 30 points (worst 19.1 mV) and under mismatch (worst 1.04 mV) on the
+     - cm_shift rows at 30 points (worst 3.0 mV) and under mismatch (worst 0.67 mV) on the
        schematic.
    * - 5
      - No row sees an unstable or wrongly started CM loop.
@@ -68,9 +68,9 @@ First review
      - medium
      - The design is not weakened. The fault is planted and the sizing code predicts the patched
        range at all 30 points.
-     - The fault ``diode_quarter_width`` runs in sign-off and is not caught by gain_range (a listed
-       miss, see the third review); ``tests/test_sizing.py`` compares the predicted quarter-W range
-       with ngspice at tt (the law reads low, a listed miss).
+     - The fault ``diode_quarter_width`` in sign-off, caught by gain_range at one point (22.9 dB at
+       fs, 85 C, 1.08 V); ``tests/test_sizing.py`` compares the predicted quarter-W range with
+       ngspice at tt (the law reads low, a listed miss).
    * - 8
      - "One dummy dropped" cannot be planted through a record.
      - medium
@@ -166,7 +166,8 @@ Third review
 The changes made during the first schematic study (NMOS source-follower loads, the CM loop setting
 the steering tail through a current mirror, longer MQ and steering pair, the stated AGC common
 mode) went to a reviewer with no part in them, with the requirements and the plan. The reviewer
-rebuilt the circuit from the change note and ran it in ngspice.
+rebuilt the circuit from the change note and ran it in ngspice. The CM loop through trim sources
+that came out of it went to a fourth review.
 
 .. list-table::
    :header-rows: 1
@@ -203,17 +204,18 @@ rebuilt the circuit from the change note and ran it in ngspice.
      - medium
      - The four NMOS steering mirrors widened from 10 to 40 um.
      - The gain rows in sign-off at all 30 points: linearity at most 1.44 dB, maximum gain at
-       least 18.5 dB.
+       least 18.6 dB.
    * - 4
      - The fault "diode-load W cut to a quarter" escapes: a source-driven NMOS in weak inversion
        has r_d near V_T/I_D whatever its width, and the quarter width kept 27.6 dB or more once
        fault 3 was fixed.
      - medium
-     - The design is not weakened. The gain_range entry stays and is listed as a miss (24.6 dB at
-       its worst point on the present sizing); a second entry catches the same patch on cm_shift.
-       The library's load primitive must become an NMOS pair with a common drain and gate.
-     - The fault entries ``diode_quarter_width`` (a listed miss) and
-       ``diode_quarter_width_cm_shift`` in sign-off; pending ``primitives:nmos_load_pair``.
+     - The design is not weakened. On the present sizing the gain_range entry catches the fault at
+       one point (22.9 dB at fs, 85 C, 1.08 V); a second entry plants the same patch against
+       cm_shift and is a listed miss since the CM loop was strengthened. The library's load
+       primitive must become an NMOS pair with a common drain and gate.
+     - The fault entries ``diode_quarter_width`` and ``diode_quarter_width_cm_shift`` (a listed
+       miss) in sign-off; pending ``primitives:nmos_load_pair``.
    * - 5
      - The CM loop's DC gain at minimum gain and 1.08 V was 23.3 dB at fs, -20 C and 18.9 dB at
        fs, 85 C, below the 30 dB the plan asks for, because node A sat at 0.985 V and MQ had
@@ -234,3 +236,61 @@ The reviewer also found sound: the output headroom (M1 with at least 0.206 V of 
 V_DS,sat of at most 0.092 V at 1.08 V), the sense of V_AGC at all 30 points, the CM shift from the
 DC sweep (at most 5.3 mV), noise at maximum gain (at most 8.1 nV/rtHz, before the trim sources)
 and the supply current (1.05 to 1.11 mA).
+
+Fourth review
+-------------
+
+The CM loop through trim sources went to another reviewer with no part in it, with the
+requirements, the plan and both change notes. The reviewer rebuilt the circuit and ran all 30
+points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - HD3 at minimum gain fails at all 30 points: -25.2 dBc at ss, -20 C, 1.08 V, -33.7 dBc at
+       tt, 27 C, 1.2 V, at best -38.8 dBc. Each load gets only 185 uA at ss, -20 C, 1.08 V
+       (x = 0.77), because the trim sources take 130 to 171 uA of I_q and MQ, with 0.167 V
+       across it, gives 370 uA instead of 540 uA. The pair alone reads -52 dBc.
+     - high
+     - Not fixed. The loads need at least 3 Gm 50 mV at the worst corner, so the trim must source
+       and sink (or the loop act on the steering current again, stably), the tails must be
+       saturated, and MQ needs at least 0.25 V. This reworks the CM loop and the headroom again
+       and needs its own review.
+     - The hd3 bench is not built yet (pending ``agc_stage:spec:hd3``, with these figures).
+   * - 2
+     - The CM loop's DC gain is below 30 dB: 8.2 dB at fs, 85 C, 1.08 V at minimum gain, 26.0 to
+       27.0 dB at three other points; MEb leaves saturation and MQ is near triode.
+     - high
+     - MX widened to 16/1 (the reviewer measured 28.4 dB at the worst point with it). MQ's
+       headroom is not fixed.
+     - Not measured in our runs; the CM shift at the 30 points in sign-off fell from 19.1 to
+       3.0 mV. Pending as ``review:cm_loop_gain``.
+   * - 3
+     - Phase margin 28.1 degrees (gain margin 5.8 dB) at ff, -20 C, 1.08 V with 1 pF per output;
+       a 10 uA CM step undershoots by 45%; 0.3 pF at CMS drops it to 16 degrees.
+     - medium
+     - The compensation capacitor at three times its area with MX at 16/1 (the reviewer measured
+       about 54 degrees).
+     - Transients outside sign-off: the CM step no longer undershoots by more than 3 mV at the
+       four corners run, and start-up now takes 4 to 5 us at ss, -20 C, 1.08 V. The settle bench
+       is not built yet (pending ``cm_loop_overshoot``, ``startup_settle``).
+   * - 4
+     - The conducting steering device still has only 20 to 26 mV of V_SD at fs, 85 C, so MQ
+       passes 4.8 uA into the loads at maximum gain (18.8 dB there against 20.2 to 21.4 dB
+       elsewhere).
+     - low
+     - Not fixed; no row fails.
+     - The gain rows in sign-off.
+
+The reviewer found sound: start-up at all 30 points and both control ends (the slowest settled
+1.61 us after the ramp on the loop before fault 3's fix), noise at maximum gain 6.38 to
+8.32 nV/rtHz with the trim sources (they add at most 10% of the noise power), the trim sources'
+range (26.8 to 171.4 uA, never at zero or out of headroom) and the supply current (1.003 to
+1.069 mA, at most 1.09 mA during start-up).
