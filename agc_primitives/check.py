@@ -34,15 +34,21 @@ class CheckError(Exception):
     """Ends the check of one file; its text is one line."""
 
 
-@dataclass
-class Mos:
-    gate: int
-    source: int
-    drain: int
+@dataclass(kw_only=True)
+class Placed:
+    """Where a device's channel or body lies, in nm."""
+
     x: Fraction
     y: Fraction
     bottom: Fraction
     top: Fraction
+
+
+@dataclass
+class Mos(Placed):
+    gate: int
+    source: int
+    drain: int
 
     @property
     def is_dummy(self) -> bool:
@@ -50,13 +56,9 @@ class Mos:
 
 
 @dataclass
-class Segment:
+class Segment(Placed):
     first: int
     second: int
-    x: Fraction
-    y: Fraction
-    bottom: Fraction
-    top: Fraction
 
     @property
     def is_dummy(self) -> bool:

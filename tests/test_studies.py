@@ -9,7 +9,7 @@ def test_linearity_points_read_low_and_interpolation_recovers():
     _, true = linearity_sampling.deviation(dense, linearity_sampling.reduction_db(dense))
     coarse = np.arange(-0.3, 0.315, 0.03)
     count, points = linearity_sampling.deviation(coarse, linearity_sampling.reduction_db(coarse))
-    _, curve = linearity_sampling.deviation(*linearity_sampling.interpolated(coarse, linearity_sampling.reduction_db(coarse)))
+    curve = linearity_sampling.interpolated(coarse, linearity_sampling.reduction_db(coarse))
 
     assert true == pytest.approx(1.30, abs=0.01)
     assert count == 5 and points == pytest.approx(0.73, abs=0.01)
