@@ -1,16 +1,24 @@
-PYTHON ?= python3
+PYTHON := python3
 CONFIG := signoff/agc_stage.toml
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 
-.PHONY: all views layouts netlists check signoff test clean
+# project environment, first on PATH for every recipe and for what signoff starts
+VENV := .venv
+INSTALLED := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: views check signoff
+BUILD_TOOLS := xschem ngspice magic netgen signoff
+TEST_TOOLS := xschem ngspice
+
+.PHONY: all views layouts netlists check signoff test clean tools test-tools
+
+all: tools views check signoff
 
 views: layouts netlists
 
-layouts:
+layouts: | $(INSTALLED)
 	$(PYTHON) -m agc_primitives.build
 
 # xschem needs ~/.xschem, and runs started together can fail, so one at a time
@@ -22,14 +30,35 @@ netlists:
 		grep -q "^\.subckt $$(basename $$schematic .sch) " build/netlist/$$(basename $$schematic .sch).spice || exit 1; \
 	done
 
-check:
+check: | $(INSTALLED)
 	$(PYTHON) -m agc_primitives.check build/gds/*.gds
 
-signoff:
+signoff: | $(INSTALLED)
 	signoff run $(CONFIG)
 
-test:
+test: test-tools | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 clean:
 	rm -rf build
+
+# environment
+$(VENV)/bin/python:
+	python3 -m venv --system-site-packages $(VENV)
+
+$(INSTALLED): pyproject.toml | $(VENV)/bin/python
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# tools
+# The checks run as the recipe is expanded, so that make stops with exactly one line.
+tools:
+	@: $(call need,$(BUILD_TOOLS))
+
+test-tools:
+	@: $(call need,$(TEST_TOOLS))
+
+need = $(if $(shell python3 -c 'import sys, ensurepip, venv; print(sys.version_info >= (3, 11) or "")' 2>/dev/null),,\
+		$(error missing tool: python3 3.11 or newer with its venv module))\
+	$(foreach tool,$(1),$(if $(shell command -v $(tool)),,$(error missing tool: $(tool))))\
+	$(if $(wildcard $(PDK_ROOT)/sky130A),,$(error missing PDK: no sky130A under PDK_ROOT '$(PDK_ROOT)'))
