@@ -126,7 +126,7 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - The gain bench takes steps of 10 mV or less and its post script interpolates the curve to
        both band edges before the fit. In ``studies/linearity_sampling.py`` 10 mV steps alone still
        read 0.85 dB, while a cubic curve through the samples reads 1.30 dB from 10 mV steps and
-       1.29 dB from 30 mV steps, so the interpolation is the part that matters.
+       1.33 dB from 30 mV steps, so the interpolation is the part that matters.
      - ``studies/linearity_sampling.py`` (figures above, from ``python3 -m studies.linearity_sampling``,
        which takes the interpolated figure from the gain post script itself). The gain post script
        ``measure/gain.py`` interpolates so, and its tests read 1.30 dB for this law from 10 mV

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 SWEEP = "gain_sweep.txt"
 SWEEP_COLUMNS = ("vagc", "gain_db", "vocm", "idd")
@@ -50,43 +51,18 @@ def read_table(path, columns):
     return np.array(rows).T
 
 
-def monotone_slopes(x, y):
-    """Finite-difference slopes, limited as Fritsch and Carlson do so that the cubic
-    neither overshoots the samples nor turns between them."""
-    secants = np.diff(y) / np.diff(x)
-    slopes = np.gradient(y, x)
-    slopes[1:-1][np.sign(secants[:-1]) != np.sign(secants[1:])] = 0.0
-
-    for index, secant in enumerate(secants):
-        if secant == 0:
-            slopes[index] = slopes[index + 1] = 0.0
-            continue
-        alpha = slopes[index] / secant
-        beta = slopes[index + 1] / secant
-        radius = np.hypot(alpha, beta)
-        if radius > 3:
-            slopes[index] = 3 * alpha / radius * secant
-            slopes[index + 1] = 3 * beta / radius * secant
-    return slopes
-
-
-def hermite(x, y, fine):
-    slopes = monotone_slopes(x, y)
-    index = np.clip(np.searchsorted(x, fine, side="right") - 1, 0, len(x) - 2)
-    interval = x[index + 1] - x[index]
-    t = (fine - x[index]) / interval
-    return ((2 * t**3 - 3 * t**2 + 1) * y[index] + (t**3 - 2 * t**2 + t) * interval * slopes[index]
-            + (-2 * t**3 + 3 * t**2) * y[index + 1] + (t**3 - t**2) * interval * slopes[index + 1])
-
-
 def linearity_db(vagc, gain):
     """Largest deviation from a straight line over the central 20 dB of gain reduction.
 
     The sweep's equal steps leave few points in the band and miss its edges, where
-    the deviation is largest, so the band is taken on a fine interpolated curve."""
+    the deviation is largest, so the band is taken on a fine interpolated curve.
+
+    We take a monotone cubic (PCHIP) rather than a spline, so that the curve between
+    two samples never leaves their range and one odd sample does not ring into its
+    neighbours."""
     count = max(1, round((vagc[-1] - vagc[0]) / FINE_STEP))
     fine = np.linspace(vagc[0], vagc[-1], count + 1)
-    curve = hermite(vagc, gain, fine)
+    curve = PchipInterpolator(vagc, gain)(fine)
 
     span = gain.max() - gain.min()
     reduction = gain.max() - curve
