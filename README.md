@@ -18,21 +18,24 @@ The tests:
 
     make test
 
-Both need Python 3.11 with the packages in `pyproject.toml` (klayout, numpy, jinja2, and pytest for the tests). `.ci/run` installs them into `.venv` and runs both commands, as CI does.
+Each command sets up its own Python environment first, so nothing needs to be installed by hand. A missing `.venv` is created with `python3 -m venv --system-site-packages` (the system's site packages are kept, so that a KLayout module installed with the system is found). Then the project is installed into it, editable and with its test extra, whenever `pyproject.toml` is newer than the last install (the stamp `.venv/.installed`), so a second run installs nothing. Every recipe runs with `.venv/bin` first on PATH, and so do the post scripts that `signoff run` starts (`python3 measure/gain.py`). `.ci/run` calls `make test` and `make` on a fresh clone, as CI does, and prints the pending list at the end.
 
 ## Tools the project needs
 
-| Tool | Used for |
-|---|---|
-| `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction, the specification's benches and the faults |
-| KLayout's Python module (`klayout.db`) | drawing the layouts |
-| xschem | netlisting the schematics |
-| ngspice | the device characterisation, the sizing comparisons and the benches |
-| sky130A in `$PDK_ROOT` | the kit's devices, rules and models |
+Both commands expect Python 3.11 or newer as `python3`, with its `venv` module, and the tools below on PATH. Each command checks its tools before it starts and stops with one line that names the first one missing (for example `missing tool: xschem`).
+
+| Tool | Used for | `make` | `make test` |
+|---|---|---|---|
+| `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction, the specification's benches and the faults | yes | no |
+| Magic | DRC and extraction inside the sign-off | yes | no |
+| netgen | LVS inside the sign-off | yes | no |
+| xschem | netlisting the schematics | yes | yes |
+| ngspice | the device characterisation, the sizing comparisons and the benches | yes | yes |
+| sky130A in `$PDK_ROOT` | the kit's devices, rules and models | yes | yes |
 
 `make` runs `signoff run signoff/agc_stage.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list (`signoff/pending`), which CI prints at the end of every run.
 
-Every package named in the requirements is served, so none is replaced. scipy is not a dependency yet, because nothing imports it before the sizing code.
+The Python packages are those in `pyproject.toml`: klayout (its `klayout.db` draws the layouts), numpy, scipy (the monotone cubic interpolation of the gain post script), jinja2, and pytest for the tests. The first run takes from PyPI those that the system's site packages lack. Every package named in the requirements is served, so none is replaced.
 
 ## Placement records
 
