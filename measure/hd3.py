@@ -1,0 +1,128 @@
+"""Third harmonic of the hd3 bench, from the record that its deck writes in the run's folder."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RECORD = "hd3_record.txt"
+RECORD_COLUMNS = ("time", "vdiff")
+
+# Parts of one step and of one period. On the bench's 16 periods, a record that misses
+# a whole number by 1e-4 of a period leaks -107 dBc of the fundamental into the third
+# harmonic's bin.
+STEP_TOLERANCE = 1e-4
+PERIOD_TOLERANCE = 1e-4
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """The table's columns, and the line number of each row."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing from {path.parent}")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+
+    number, header = lines[0]
+    if tuple(header) != columns:
+        raise MeasureError(f"{path.name} line {number} has the columns '{' '.join(header)}', "
+                           f"expected '{' '.join(columns)}'")
+    if len(lines) == 1:
+        raise MeasureError(f"{path.name} has a header and no rows")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path.name} line {number} has {len(fields)} values, expected {len(columns)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} does not parse: '{' '.join(fields)}'") from None
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path.name} line {number} holds nan or inf: '{' '.join(fields)}'")
+        rows.append(values)
+    return np.array(rows).T, [number for number, _ in lines[1:]]
+
+
+def whole_periods(time, numbers, frequency):
+    """Periods in the record, which must sit on a uniform grid and span a whole number of them.
+
+    Each sample stands for one step, so n samples span n steps (ngspice's interp saves
+    tstart + tstep to tstop, exactly that)."""
+    count = len(time)
+    if count < 2:
+        raise MeasureError(f"{RECORD} has one row, too few for a time step")
+
+    step = (time[-1] - time[0]) / (count - 1)
+    if step <= 0:
+        raise MeasureError(f"{RECORD} line {numbers[-1]} ends at {time[-1]:.10g} s, "
+                           f"not after the start at {time[0]:.10g} s")
+    deviation = np.abs(np.diff(time) - step) / step
+    worst = int(np.argmax(deviation))
+    if deviation[worst] > STEP_TOLERANCE:
+        raise MeasureError(f"{RECORD} line {numbers[worst + 1]}: the time step is not uniform, "
+                           f"{time[worst + 1] - time[worst]:.6g} s against a mean of {step:.6g} s")
+
+    cycles = count * step * frequency
+    periods = round(cycles)
+    if periods < 1:
+        raise MeasureError(f"{RECORD} spans {cycles:.6f} periods of {frequency:.6g} Hz, less than one")
+    if abs(cycles - periods) > PERIOD_TOLERANCE:
+        raise MeasureError(f"{RECORD} spans {cycles:.6f} periods of {frequency:.6g} Hz "
+                           f"({count} samples of {step:.6g} s), not a whole number")
+    if 3 * periods >= count / 2:
+        raise MeasureError(f"{RECORD} has {count / periods:.6g} samples per period, "
+                           f"too few for the third harmonic (more than 6 are needed)")
+    return periods
+
+
+def hd3_dbc(signal, periods, frequency):
+    """Third harmonic against the fundamental, from a rectangular-window FFT of whole periods."""
+    spectrum = np.abs(np.fft.rfft(signal))
+    above_dc = spectrum[1:]
+    largest = int(np.argmax(above_dc)) + 1
+    if largest != periods or np.count_nonzero(above_dc == above_dc.max()) > 1:
+        raise MeasureError(f"the fundamental ({frequency:.6g} Hz, bin {periods}) is not the largest bin "
+                           f"of {RECORD}: bin {largest} ({largest * frequency / periods:.6g} Hz) is at least "
+                           f"as large")
+    if spectrum[3 * periods] == 0:
+        raise MeasureError(f"the third harmonic's bin in {RECORD} is exactly zero and has no level in dB")
+    return 20 * np.log10(spectrum[3 * periods] / spectrum[periods])
+
+
+def figures(folder, frequency):
+    (time, signal), numbers = read_table(folder / RECORD, RECORD_COLUMNS)
+    periods = whole_periods(time, numbers, frequency)
+    return {"hd3_dbc": hd3_dbc(signal, periods, frequency)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hd3.py", description=__doc__)
+    parser.add_argument("--frequency", type=float, required=True, help="the deck's sine frequency in Hz")
+    parser.add_argument("--folder", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR") or "."),
+                        help="the run's folder (default $SIGNOFF_DIR, else the current folder)")
+    arguments = parser.parse_args(argv)
+    if not np.isfinite(arguments.frequency) or arguments.frequency <= 0:
+        parser.error("--frequency must be a positive number of Hz")
+
+    try:
+        values = figures(arguments.folder, arguments.frequency)
+    except MeasureError as error:
+        print(f"hd3.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
