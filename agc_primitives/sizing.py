@@ -205,8 +205,9 @@ class Bias:
     """Operating-point inputs of the relations, from an ngspice .op of the stage at one point.
 
     At the maximum-gain end of V_AGC: i_q (M1's drain current), v_tail (V(S1)), and the
-    currents of MP1 (i_direct) and MD1 (i_residual, which leakage keeps from zero at fs,
-    85 C). At the minimum-gain end: i_load (I_D,max, MD1's current), i_leak (MP1's current),
+    currents of MP1 (i_direct), MD1 (i_residual, which leakage keeps from zero at fs,
+    85 C) and the CM sink MTN1 (i_sink). At the minimum-gain end: i_load (I_D,max, MD1's
+    current), i_leak (MP1's current),
     v_out (the output common mode) and eta_load (gmb/gm of MD1, since the table holds no body
     effect). At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
     at the point's temperature: r_e (half of the degeneration between the sources), r_load and
@@ -218,6 +219,7 @@ class Bias:
     v_tail: float
     i_direct: float
     i_residual: float
+    i_sink: float
     i_load: float
     i_leak: float
     v_out: float
@@ -241,7 +243,7 @@ def total(name, quantity):
     return " + ".join(vector(label, quantity) for label in unit_labels(name))
 
 
-MAXIMUM_FIELDS = ("iq", "vtail", "idirect", "iresidual")
+MAXIMUM_FIELDS = ("iq", "vtail", "idirect", "iresidual", "isink")
 MINIMUM_FIELDS = ("iload", "ileak", "vout", "vocm", "eta")
 
 
@@ -279,7 +281,8 @@ def bias_deck(corner, points, netlist, library):
             "let vtail = v(xdut.s1)",
             f"let idirect = {total('MP1', 'id')}",
             f"let iresidual = {total('MD1', 'id')}",
-            f"echo \"maximum {number} $&iq $&vtail $&idirect $&iresidual\"",
+            f"let isink = {total('MTN1', 'id')}",
+            f"echo \"maximum {number} $&iq $&vtail $&idirect $&iresidual $&isink\"",
             f"alter VAP dc={high:g}",
             f"alter VAN dc={low:g}",
             "op",
@@ -316,11 +319,11 @@ def read_rows(output, points, corner):
             raise SizingError(f"{point}: ngspice printed a row of the wrong length")
         if not all(math.isfinite(value) for value in maximum + minimum):
             raise SizingError(f"{point}: ngspice printed nan or inf")
-        i_q, v_tail, i_direct, i_residual = maximum
+        i_q, v_tail, i_direct, i_residual, i_sink = maximum
         i_load, i_leak, v_out, v_ocm, eta = minimum[:len(MINIMUM_FIELDS)]
         values = dict(zip(kinds, minimum[len(MINIMUM_FIELDS):]))
         result[point] = Bias(
-            i_q=abs(i_q), v_tail=v_tail, i_direct=abs(i_direct), i_residual=abs(i_residual),
+            i_q=abs(i_q), v_tail=v_tail, i_direct=abs(i_direct), i_residual=abs(i_residual), i_sink=abs(i_sink),
             i_load=abs(i_load), i_leak=abs(i_leak), v_out=v_out, v_ocm=v_ocm, eta_load=eta,
             r_e=group_resistance("RE", values) / 2,
             r_load=group_resistance("RL1", values),
@@ -402,6 +405,7 @@ class Stage:
 
     pair_gm: float
     direct_gm: float
+    sink_gm: float
     r_out: float
     r_diode: float
     gain: float
@@ -410,7 +414,9 @@ class Stage:
 def stage(point, bias, end, load_scale=1.0):
     """The gain law at the "maximum" or "minimum" gain end of V_AGC.
 
-    G = (R_out || r_d) / (R_e + 1/gm) with R_out = R_L || r_o,MP || r_o,M (1 + gm R_e) || R_sense."""
+    G = (R_out || r_d) / (R_e + 1/gm) with R_out = R_L || r_o,MP || r_o,MTN || r_o,M (1 + gm R_e) || R_sense.
+    The sink is read at its maximum-gain current at both ends; at the minimum-gain end the loads
+    swamp it."""
     currents = {"maximum": (bias.i_direct, bias.i_residual), "minimum": (bias.i_leak, bias.i_load)}
     if end not in currents:
         raise ValueError(f"end {end!r} is neither maximum nor minimum")
@@ -418,12 +424,13 @@ def stage(point, bias, end, load_scale=1.0):
     pair = device_point("M1", point, bias.i_q, bias.v_out - bias.v_tail)
     direct = device_point("MP1", point, direct_current, point.vdd - bias.v_out)
     load = device_point("MD1", point, load_current, SATURATED, load_scale)
+    sink = device_point("MTN1", point, bias.i_sink, bias.v_out)
 
     r_pair = (1 + pair.gm * bias.r_e) / pair.gds
-    r_out = 1 / (1 / bias.r_load + direct.gds + 1 / r_pair + 1 / bias.r_sense)
+    r_out = 1 / (1 / bias.r_load + direct.gds + sink.gds + 1 / r_pair + 1 / bias.r_sense)
     r_diode = 1 / (load.gm * (1 + bias.eta_load))
     gain = parallel(r_out, r_diode) / (bias.r_e + 1 / pair.gm)
-    return Stage(pair.gm, direct.gm, r_out, r_diode, gain)
+    return Stage(pair.gm, direct.gm, sink.gm, r_out, r_diode, gain)
 
 
 def maximum_gain_db(point, bias):
@@ -463,6 +470,7 @@ def noise(point, bias):
         "pair": 2 * four_kt * GAMMA / half.pair_gm,
         "split tails": 2 * 2 * CHARGE * bias.i_q * bias.r_e**2,
         "direct path": 2 * four_kt * GAMMA * half.direct_gm / transconductance**2,
+        "CM sinks": 2 * four_kt * GAMMA * half.sink_gm / transconductance**2,
         "loads and sense": 2 * four_kt / (half.r_out * transconductance**2),
     }
     power = sum(terms.values())

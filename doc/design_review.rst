@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of the forward-AGC stage went through two reviews before any of the stage was built, and
-the changes made during the first schematic study went through a third and a fourth. Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it. A part
+the changes made during the first schematic study went through a third and a fourth. The HD3
+rework went through a fifth. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part
 that is not built yet is named as such, and its case stands in ``signoff/pending``.
 
 First review
@@ -194,10 +194,10 @@ that came out of it went to a fourth review.
      - HD3 at minimum gain read -38.1 to -39.9 dBc at every point at -20 C: x = i_sig/I_D was
        0.39, and the tails at 0.136 V of V_DS delivered 447 uA and raised the signal current.
      - high
-     - Not fixed yet. The present sizing feeds the loads less at minimum gain (about 270 uA), so
-       the row is at greater risk. Saturating the tails and bringing x to 0.3 or below is the
-       suggested fix, with maximum gain and noise checked again.
-     - The hd3 bench is not built yet (pending ``agc_stage:spec:hd3``).
+     - Fixed by the HD3 rework (``doc/agc_stage.rst``): the loads now carry all of MQ's current,
+       384 uA or more at the 30 points.
+     - The hd3 bench in sign-off at all 30 points on the schematic (worst -46.2 dBc).
+       Pending only for the layout.
    * - 3
      - At fs, 85 C the conducting steering device had only 26 mV of V_SD, so the other kept 1/60
        of the tail and the loads loaded each output with about 3.7 kohm: maximum gain 14.7 dB,
@@ -263,16 +263,17 @@ points.
      - Not fixed. The loads need at least 3 Gm 50 mV at the worst corner, so the trim must source
        and sink (or the loop act on the steering current again, stably), the tails must be
        saturated, and MQ needs at least 0.25 V. This reworks the CM loop and the headroom again
-       and needs its own review.
-     - The hd3 bench is not built yet (pending ``agc_stage:spec:hd3``, with these figures).
+       and needs its own review. Fixed by the HD3 rework, which went to the fifth review: the sinks
+       take the excess of the steered current, so the loads get all of MQ's current, and MQ at
+       L = 2 um keeps its ratio with 0.13 V across it.
+     - The hd3 bench in sign-off at all 30 points on the schematic (worst -46.2 dBc).
    * - 2
      - The CM loop's DC gain is below 30 dB: 8.2 dB at fs, 85 C, 1.08 V at minimum gain, 26.0 to
        27.0 dB at three other points; MEb leaves saturation and MQ is near triode.
      - high
-     - MX widened to 16/1 (the reviewer measured 28.4 dB at the worst point with it). MQ's
-       headroom is not fixed.
-     - Not measured in our runs; the CM shift at the 30 points in sign-off fell from 19.1 to
-       3.0 mV. Pending as ``review:cm_loop_gain``.
+     - MX widened to 16/1 (the reviewer measured 28.4 dB at the worst point with it). The HD3
+       rework removed MX; the fifth review measured 17 to 53 dB of DC loop gain on the new loop.
+     - Not measured in our runs. Pending as ``review:cm_loop_gain``.
    * - 3
      - Phase margin 28.1 degrees (gain margin 5.8 dB) at ff, -20 C, 1.08 V with 1 pF per output;
        a 10 uA CM step undershoots by 45%; 0.3 pF at CMS drops it to 16 degrees.
@@ -295,3 +296,98 @@ The reviewer found sound: start-up at all 30 points and both control ends (the s
 8.32 nV/rtHz with the trim sources (they add at most 10% of the noise power), the trim sources'
 range (26.8 to 171.4 uA, never at zero or out of headroom) and the supply current (1.003 to
 1.069 mA, at most 1.09 mA during start-up).
+
+Fifth review
+------------
+
+The HD3 rework (NMOS sinks at the outputs, the steering tail on its own mirror, MQ at 6400/2, the
+R_L units lengthened, RZ in series with a smaller MCC) went to a reviewer with no part in it, with
+the requirements, the stage notes and a change note. The reviewer ran the netlist at the 30
+points with typical, high and low resistor models, with 40 fixed-seed mismatch samples at two cold
+points, and measured the CM loop by Tian's method at the sink gates. There was no layout, so the
+only parasitics were the junctions of the netlist and the bench loads. After the review, R_e was
+lowered to about 214 ohm per side (RE units at 0.7 um), the sinks widened to 300/2 and MCC set to
+220/20. The figures after those changes come from runs outside sign-off on edited copies of the
+device list (not committed), and the gain and HD3 rows from ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - Noise at maximum gain with the resistor models high: 10.60 nV/rtHz at ff, 85 C, 1.32 V and
+       over 10 nV/rtHz at 7 of the 30 points. With typical resistors 9.82 nV/rtHz. The sinks gave
+       27% of the noise power there, the tails 26% and MP 24%.
+     - high
+     - R_e lowered to about 214 ohm per side, which cuts the tail, degeneration and every
+       output-referred term. The overload 2 R_e I_q is still 147 mV against the 100 mV peak input,
+       and HD3 improved (-46.2 against -45.3 dBc at ss, -20 C, 1.08 V). Runs afterwards read
+       9.67 nV/rtHz at ff, 85 C, 1.32 V with resistors high.
+     - The noise bench is not built yet (pending ``agc_stage:spec:noise``). The resistor crossings
+       stand under ``crossings:*``.
+   * - 2
+     - The sinks cannot source. At maximum gain each carries only I_MP + I_RL - I_q, 17.5 uA at sf,
+       -20 C, 1.08 V with resistors high, and mismatch spreads it by about 11 uA. In 5 of 40
+       samples there (4 of 40 at ss) both sinks were off and the output common mode sat 30 to
+       107 mV below VOCM; one sample read 157 mV of CM shift in the gain bench.
+     - medium
+     - Not fixed. A larger standing sink current costs noise (fault 1), and a loop that can
+       source as well needs another rework. The specification's mismatch rows run at tt, where
+       the smallest sink current under mismatch was 57 uA.
+     - Pending as ``review:sink_cutoff``.
+   * - 3
+     - CM shift 27.2 mV at fs, 85 C, 1.08 V with resistors low, and over 30 mV in 7 of 12
+       mismatch samples there (worst 40.6 mV). MEb had 49 mV of V_SD at minimum gain and the loop
+       gain fell to 14 dB. VOCM follows the sheet resistance, so resistors low lower the error
+       amplifier's tail node.
+     - medium
+     - The sinks widened from 200/2 to 300/2, which lowers CMO. The same point without mismatch
+       then read 19.2 mV. The mismatch case was not run again.
+     - Pending under ``crossings:*`` and ``review:cm_loop_gain``.
+   * - 4
+     - MQ leaves saturation at fs, 85 C, 1.08 V with resistors high (110 mV of V_SD against
+       151 mV of V_dsat), and the loads drop from 449 to 397 uA. HD3 there is -48.1 dBc, and the
+       worst point with resistors high was -43.3 dBc (fs, -20 C, 1.08 V).
+     - low
+     - Not fixed; no row fails. VOCM rises about 45 mV with the resistor models high, which takes
+       back what the shorter RO gave.
+     - Pending under ``crossings:*``.
+   * - 5
+     - The AGC common mode has no tolerance. At fs, 85 C, 1.08 V the linearity reads 1.50 dB with
+       the AGC pins at 0.22 V common mode and 1.94 dB at 0.20 V, because the conducting steering
+       device has only 14 mV of V_SD at the control ends.
+     - low
+     - Not fixed yet. The pin table must state the tolerance, and the gain rows must hold at both
+       of its ends.
+     - Pending as ``review:agc_common_mode``.
+   * - 6
+     - Thin headroom in bias devices: MEt in triode at sf, -20 C, 1.08 V (6.6 of 9.4 uA), MST with
+       123 mV against 109 mV of V_dsat in mid-sweep there, and MT1 with 127 mV against 136 mV at
+       ss, 85 C, 1.08 V with resistors low.
+     - low
+     - Not fixed; no row fails.
+     - The gain rows in sign-off at all 30 points.
+   * - 7
+     - The bandwidth fell to 15.9 MHz at ss, 85 C, 1.08 V (13.7 MHz with resistors high), from
+       20.7 MHz, because R_L rose to 12.5 kohm.
+     - low
+     - Not fixed. The bandwidth row is a stretch row and was already unmet.
+     - The bandwidth row in sign-off.
+
+The reviewer found sound: every gain row at the 30 points and all three resistor corners
+(maximum gain at least 15.8 dB, range at least 28.4 dB, linearity at most 1.05 dB), HD3 at most
+-43.3 dBc over the three resistor corners, M1 saturated with the minimum-gain swing (at least
+130 mV of V_DS against 61 mV of V_dsat), the sinks never at zero without mismatch (35 to 266 uA
+per side), a phase margin of at least 48.6 degrees with 1 pF per output (43.9 degrees with
+resistors high) and a gain margin of at least 10.3 dB, start-up within 2.90 us after the ramp
+(4.06 us with resistors high) in 180 runs with no dead start, and at most 9.2% of overshoot after a
+10 uA CM step (14.6% with resistors high). These figures are for the circuit before the changes
+named above. After them, the transients outside sign-off read at most 13.9% of overshoot and
+start-up within 3.06 us with typical resistors at all 30 points, and at most 18.3% and 4.35 us
+with resistors high at the six points run.
+

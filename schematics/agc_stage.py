@@ -14,38 +14,40 @@ TRANSISTORS = [
     ("MB0", "nfet", "IREF", "IREF", "VSS", "VSS", 10, 1),
     ("MB1", "nfet", "PB", "IREF", "VSS", "VSS", 10, 1),
     ("MPB", "pfet", "PB", "PB", "VDD", "VDD", 20, 1),
+    ("MBS", "nfet", "PBS", "IREF", "VSS", "VSS", 10, 1),
+    ("MPBS", "pfet", "PBS", "PBS", "VDD", "VDD", 160, 4),
     # signal pair and split tails
     ("M1", "nfet", "OUTN", "INP", "S1", "VSS", 400, 0.5),
     ("M2", "nfet", "OUTP", "INN", "S2", "VSS", 400, 0.5),
-    ("MT1", "nfet", "S1", "IREF", "VSS", "VSS", 250, 1),
-    ("MT2", "nfet", "S2", "IREF", "VSS", "VSS", 250, 1),
+    ("MT1", "nfet", "S1", "IREF", "VSS", "VSS", 190, 1),
+    ("MT2", "nfet", "S2", "IREF", "VSS", "VSS", 190, 1),
     # direct path, diode path and the source-follower loads on node A
-    ("MP1", "pfet", "OUTP", "GD", "VDD", "VDD", 450, 1),
-    ("MP2", "pfet", "OUTN", "GD", "VDD", "VDD", 450, 1),
-    ("MQ", "pfet", "A", "GQ", "VDD", "VDD", 1600, 1),
+    ("MP1", "pfet", "OUTP", "GD", "VDD", "VDD", 600, 2),
+    ("MP2", "pfet", "OUTN", "GD", "VDD", "VDD", 600, 2),
+    ("MQ", "pfet", "A", "GQ", "VDD", "VDD", 6400, 2),
     ("MD1", "nfet", "A", "A", "OUTP", "VSS", 600, 0.35),
     ("MD2", "nfet", "A", "A", "OUTN", "VSS", 600, 0.35),
-    # steering pair and its mirrors
-    ("MST", "pfet", "ST", "PB", "VDD", "VDD", 27, 1),
-    ("MSD", "pfet", "ND", "AGCP", "ST", "VDD", 400, 2),
-    ("MSQ", "pfet", "NQ", "AGCN", "ST", "VDD", 400, 2),
+    # steering pair and its mirrors; the tail has its own long mirror so that it keeps its
+    # current with 0.3 V across it
+    ("MST", "pfet", "ST", "PBS", "VDD", "VDD", 384, 4),
+    ("MSD", "pfet", "ND", "AGCP", "ST", "VDD", 800, 2),
+    ("MSQ", "pfet", "NQ", "AGCN", "ST", "VDD", 800, 2),
     ("MND", "nfet", "ND", "ND", "VSS", "VSS", 40, 1),
     ("MNQ", "nfet", "NQ", "NQ", "VSS", "VSS", 40, 1),
-    ("MNDO", "nfet", "GD", "ND", "VSS", "VSS", 40, 1),
-    ("MNQO", "nfet", "GQ", "NQ", "VSS", "VSS", 40, 1),
-    ("MPDD", "pfet", "GD", "GD", "VDD", "VDD", 45, 1),
-    ("MPDQ", "pfet", "GQ", "GQ", "VDD", "VDD", 80, 1),
-    # common-mode loop: a small current into each output, set through MX and MPX
+    ("MNDO", "nfet", "GD", "ND", "VSS", "VSS", 20, 1),
+    ("MNQO", "nfet", "GQ", "NQ", "VSS", "VSS", 20, 1),
+    ("MPDD", "pfet", "GD", "GD", "VDD", "VDD", 40, 2),
+    ("MPDQ", "pfet", "GQ", "GQ", "VDD", "VDD", 160, 2),
+    # common-mode loop: the error amplifier drives the sinks at the outputs directly, and RZ
+    # puts a zero in series with the capacitor MCC
     ("MEt", "pfet", "ET", "PB", "VDD", "VDD", 10, 1),
-    ("MEa", "pfet", "EA", "VOCM", "ET", "VDD", 100, 1),
-    ("MEb", "pfet", "CMO", "CMS", "ET", "VDD", 100, 1),
+    ("MEa", "pfet", "EA", "CMS", "ET", "VDD", 100, 1),
+    ("MEb", "pfet", "CMO", "VOCM", "ET", "VDD", 100, 1),
     ("MEl1", "nfet", "EA", "EA", "VSS", "VSS", 5, 1),
     ("MEl2", "nfet", "CMO", "EA", "VSS", "VSS", 5, 1),
-    ("MCC", "nfet", "VSS", "CMO", "VSS", "VSS", 600, 20),
-    ("MX", "nfet", "SX", "CMO", "VSS", "VSS", 16, 1),
-    ("MPX", "pfet", "SX", "SX", "VDD", "VDD", 6.75, 1),
-    ("MTP1", "pfet", "OUTP", "SX", "VDD", "VDD", 80, 1),
-    ("MTP2", "pfet", "OUTN", "SX", "VDD", "VDD", 80, 1),
+    ("MCC", "nfet", "VSS", "CC", "VSS", "VSS", 220, 20),
+    ("MTN1", "nfet", "OUTP", "CMO", "VSS", "VSS", 300, 2),
+    ("MTN2", "nfet", "OUTN", "CMO", "VSS", "VSS", 300, 2),
     # references
     ("MRI", "pfet", "VICM", "PB", "VDD", "VDD", 20, 1),
     ("MRM", "nfet", "VICM", "VICM", "SREP", "VSS", 16, 0.5),
@@ -60,14 +62,15 @@ def series(name, first, last, count, model, length):
 
 # name, plus, minus, model, body length (um); every body sits on VSS
 RESISTORS = [
-    ("RE_0", "S1", "S2", "0p69", 1.0),
-    ("RE_1", "S1", "S2", "0p69", 1.0),
-    *series("RL1", "VDD", "OUTP", 4, "0p69", 4.2),
-    *series("RL2", "VDD", "OUTN", 4, "0p69", 4.2),
+    ("RE_0", "S1", "S2", "0p69", 0.7),
+    ("RE_1", "S1", "S2", "0p69", 0.7),
+    *series("RL1", "VDD", "OUTP", 4, "0p69", 5.5),
+    *series("RL2", "VDD", "OUTN", 4, "0p69", 5.5),
     *series("RS1", "OUTP", "CMS", 10, "0p35", 20.0),
     *series("RS2", "OUTN", "CMS", 10, "0p35", 20.0),
+    ("RZ", "CMO", "CC", "0p69", 2.0),
     ("RX", "SREP", "VSS", "0p69", 14.0),
-    ("RO", "VOCM", "VSS", "0p69", 37.0),
+    ("RO", "VOCM", "VSS", "0p69", 33.0),
 ]
 
 # pin offsets of the kit's symbols

@@ -4,7 +4,7 @@ A Python library (`agc_primitives`) that compiles matched SKY130 layout primitiv
 
 Each primitive is one placement record under `cells/`. The tiler draws it into GDS with klayout.db and the netlister writes its SPICE subcircuit, both from the same record, so LVS between the two checks the tiler against the netlister. Our own structure check then reads the written GDS and refuses a cell whose guard ring is open or missing, whose rows do not end in dummies, or whose matched devices do not share a centroid within one grid step (5 nm).
 
-The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by the gain bench (`benches/gain.sp`, with its post script `measure/gain.py`). Its layout comes later. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
+The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by the gain bench (`benches/gain.sp`, with its post script `measure/gain.py`) and the HD3 bench (`benches/hd3.sp`, with `measure/hd3.py`). Its layout comes later. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
 
 The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 -m agc_primitives.sizing`). The table, `agc_primitives/data/device_table.csv`, is written by `python3 -m agc_primitives.characterise` with ngspice and is committed; its tests compare it with a fresh ngspice run at two points.
 
