@@ -207,9 +207,8 @@ class Bias:
     At the maximum-gain end of V_AGC: i_q (M1's drain current), v_tail (V(S1)), and the
     currents of MP1 (i_direct), MD1 (i_residual, which leakage keeps from zero at fs,
     85 C) and the CM sink MTN1 (i_sink). At the minimum-gain end: i_load (I_D,max, MD1's
-    current), i_leak (MP1's current),
-    v_out (the output common mode) and eta_load (gmb/gm of MD1, since the table holds no body
-    effect). At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
+    current), i_leak (MP1's current), v_out (the output common mode) and eta_load (gmb/gm of
+    MD1, since the table holds no body effect). At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
     at the point's temperature: r_e (half of the degeneration between the sources), r_load and
     r_sense (one side each). Everything else comes from the device table at these currents,
     from the sizes and mirror ratios of the device list, and from the gain bench's IREF and
