@@ -45,7 +45,7 @@ TRANSISTORS = [
     ("MEb", "pfet", "CMO", "VOCM", "ET", "VDD", 100, 1),
     ("MEl1", "nfet", "EA", "EA", "VSS", "VSS", 5, 1),
     ("MEl2", "nfet", "CMO", "EA", "VSS", "VSS", 5, 1),
-    ("MCC", "nfet", "VSS", "CC", "VSS", "VSS", 220, 20),
+    ("MCC", "nfet", "VSS", "CC", "VSS", "VSS", 300, 20),
     ("MTN1", "nfet", "OUTP", "CMO", "VSS", "VSS", 300, 2),
     ("MTN2", "nfet", "OUTN", "CMO", "VSS", "VSS", 300, 2),
     # references
