@@ -7,7 +7,7 @@ from functools import cache
 
 import numpy as np
 
-from agc_primitives.characterise import HEADER, TABLE
+from agc_primitives.characterise import HEADER, NOISE_HEADER, NOISE_TABLE, TABLE
 
 MATCH = 1e-6
 
@@ -52,6 +52,35 @@ def _curves():
         if not np.all(np.diff(values[:, 1]) > 0):
             raise ValueError(f"device table: current does not rise with vgs for {key}")
         curves[key] = Curve(*(values[:, column] for column in range(4)))
+    return curves
+
+
+@cache
+def _noise_curves():
+    """Drain noise per um along each sweep of the device table, on the same gate voltages."""
+    if not NOISE_TABLE.is_file():
+        raise ValueError(f"noise table {NOISE_TABLE} missing; run python3 -m agc_primitives.characterise")
+    with open(NOISE_TABLE, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    if not lines or lines[0].strip() != NOISE_HEADER:
+        raise ValueError(f"noise table {NOISE_TABLE} does not start with the header {NOISE_HEADER}")
+
+    columns = {}
+    for row in csv.DictReader(lines):
+        key = (row["device"], float(row["l"]), row["corner"], float(row["temp"]), float(row["vds"]))
+        columns.setdefault(key, []).append([float(row["vgs"]), float(row["sid_per_um"])])
+
+    curves = {}
+    for key, values in columns.items():
+        values = np.array(sorted(values))
+        sweep = _curves().get(key)
+        if sweep is None or not np.array_equal(values[:, 0], sweep.vgs):
+            raise ValueError(f"noise table: the gate voltages for {key} differ from the device table's")
+        if not np.all(values[:, 1] > 0):
+            raise ValueError(f"noise table: a drain noise for {key} is not positive")
+        curves[key] = values[:, 1]
+    if curves.keys() != _curves().keys():
+        raise ValueError("noise table: its sweeps differ from the device table's")
     return curves
 
 
@@ -129,6 +158,26 @@ def operating_point(device, l, corner, temp, vds, id_per_um):
         gds += weight * math.exp(np.interp(position, currents, np.log(sweep.gds_per_um)))
 
     return OperatingPoint(vgs=float(vgs), gm_per_um=gm, gds_per_um=gds, gm_over_id=gm / id_per_um)
+
+
+def drain_noise(device, l, corner, temp, vds, id_per_um):
+    """Drain noise current density per um of width at a drain current per um, A^2/Hz per um."""
+    key = _key(device, l, corner, temp)
+    if not id_per_um > 0:
+        raise ValueError(f"id_per_um {id_per_um:g} A/um must be a positive magnitude")
+    position = math.log(id_per_um)
+
+    density = 0.0
+    for drain, weight in _drain_weights(vds):
+        sweep = _sweep(key, drain)
+        currents = np.log(sweep.id_per_um)
+        if not currents[0] <= position <= currents[-1]:
+            raise ValueError(
+                f"id_per_um {id_per_um:.3g} A/um is outside the table for {device} l={l:g} {corner} {temp:g} C "
+                f"vds={drain:g} ({sweep.id_per_um[0]:.3g} to {sweep.id_per_um[-1]:.3g} A/um)"
+            )
+        density += weight * math.exp(np.interp(position, currents, np.log(_noise_curves()[(*key, drain)])))
+    return density
 
 
 def vgs_for(device, l, corner, temp, vds, id_per_um):

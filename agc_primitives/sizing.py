@@ -23,12 +23,8 @@ BENCH = ROOT / "benches" / "gain.sp"
 LIMITS = ROOT / "signoff" / "agc_stage.limits.toml"
 
 BOLTZMANN = 1.380649e-23  # J/K
-CHARGE = 1.602176634e-19  # C
 ZERO_CELSIUS = 273.15  # K
 DB_PER_NEPER = 20 / math.log(10)
-
-# channel noise factor of a long channel in saturation
-GAMMA = 2 / 3
 
 # drain voltage for devices in saturation whose V_DS the relations do not track
 SATURATED = max(DRAIN_VOLTAGES)
@@ -37,6 +33,10 @@ SATURATED = max(DRAIN_VOLTAGES)
 RESISTOR_PROBE = 0.1  # V
 
 QUARTER = 0.25
+
+# gain reduction of the noise bench's second point, and the bisection that finds it in the law
+REDUCTION_DB = 12.0
+REDUCTION_STEPS = 30
 
 
 class SizingError(Exception):
@@ -160,6 +160,19 @@ class DevicePoint:
     gm_over_id: float
 
 
+def table_density(device, point, current, total_width):
+    """The current per um at which the table is read, and the share of it that the device carries.
+
+    Below the table's lowest current the device is read there and scaled down by the share."""
+    length = table_length(device.length)
+    density = current / total_width
+    lowest = max(device_table.curve(device.table, length, point.corner, point.temp, drain).id_per_um[0]
+                 for drain in DRAIN_VOLTAGES)
+    if density < lowest:
+        return length, lowest, density / lowest
+    return length, density, 1.0
+
+
 def device_point(name, point, current, vds, scale=1.0):
     """V_GS, gm and gds of a whole device of the list at its drain current.
 
@@ -168,16 +181,22 @@ def device_point(name, point, current, vds, scale=1.0):
     table's lowest."""
     device = devices()[name]
     total_width = device.width * scale
-    length = table_length(device.length)
-    density = current / total_width
-    lowest = max(device_table.curve(device.table, length, point.corner, point.temp, drain).id_per_um[0]
-                 for drain in DRAIN_VOLTAGES)
-    share = 1.0
-    if density < lowest:
-        share, density = density / lowest, lowest
+    length, density, share = table_density(device, point, current, total_width)
     values = device_table.operating_point(device.table, length, point.corner, point.temp, vds, density)
     return DevicePoint(values.vgs, values.gm_per_um * total_width * share, values.gds_per_um * total_width * share,
                        values.gm_over_id)
+
+
+def drain_noise(name, point, current, vds, scale=1.0):
+    """Drain noise current density of a whole device of the list at its drain current, A^2/Hz.
+
+    It comes from the kit's noise model through the noise table, so it holds the excess noise
+    of short channels and of a drain near saturation. Below the table's lowest current it
+    falls in proportion to the current, as shot noise does."""
+    device = devices()[name]
+    total_width = device.width * scale
+    length, density, share = table_density(device, point, current, total_width)
+    return device_table.drain_noise(device.table, length, point.corner, point.temp, vds, density) * total_width * share
 
 
 def resistor_groups():
@@ -204,13 +223,14 @@ def group_resistance(group, values):
 class Bias:
     """Operating-point inputs of the relations, from an ngspice .op of the stage at one point.
 
-    At the maximum-gain end of V_AGC: i_q (M1's drain current), v_tail (V(S1)), and the
+    At the maximum-gain end of V_AGC: i_q (M1's drain current), v_tail (V(S1)), the
     currents of MP1 (i_direct), MD1 (i_residual, which leakage keeps from zero at fs,
-    85 C) and the CM sink MTN1 (i_sink). At the minimum-gain end: i_load (I_D,max, MD1's
-    current), i_leak (MP1's current), v_out (the output common mode) and eta_load (gmb/gm of
-    MD1, since the table holds no body effect). At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
+    85 C) and the CM sink MTN1 (i_sink), and eta_pair (gmb/gm of M1). At the minimum-gain
+    end: i_load (I_D,max, MD1's current), i_leak (MP1's current), v_out (the output common
+    mode) and eta_load (gmb/gm of MD1). Both eta come from the .op, since the table holds no
+    body effect. At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
     at the point's temperature: r_e (half of the degeneration between the sources), r_load and
-    r_sense (one side each). Everything else comes from the device table at these currents,
+    r_sense (one side each). Everything else comes from the device and noise tables at these currents,
     from the sizes and mirror ratios of the device list, and from the gain bench's IREF and
     V_AGC span."""
 
@@ -219,6 +239,7 @@ class Bias:
     i_direct: float
     i_residual: float
     i_sink: float
+    eta_pair: float
     i_load: float
     i_leak: float
     v_out: float
@@ -242,7 +263,7 @@ def total(name, quantity):
     return " + ".join(vector(label, quantity) for label in unit_labels(name))
 
 
-MAXIMUM_FIELDS = ("iq", "vtail", "idirect", "iresidual", "isink")
+MAXIMUM_FIELDS = ("iq", "vtail", "idirect", "iresidual", "isink", "etapair")
 MINIMUM_FIELDS = ("iload", "ileak", "vout", "vocm", "eta")
 
 
@@ -251,6 +272,7 @@ def bias_deck(corner, points, netlist, library):
     low = settings.agc_common - settings.agc_span / 2
     high = settings.agc_common + settings.agc_span / 2
     load = unit_labels("MD1")[0]
+    pair = unit_labels("M1")[0]
     lines = [
         f"* sizing bias, corner {corner}",
         f".lib {library} {corner}",
@@ -281,7 +303,8 @@ def bias_deck(corner, points, netlist, library):
             f"let idirect = {total('MP1', 'id')}",
             f"let iresidual = {total('MD1', 'id')}",
             f"let isink = {total('MTN1', 'id')}",
-            f"echo \"maximum {number} $&iq $&vtail $&idirect $&iresidual $&isink\"",
+            f"let etapair = {vector(pair, 'gmbs')} / {vector(pair, 'gm')}",
+            f"echo \"maximum {number} $&iq $&vtail $&idirect $&iresidual $&isink $&etapair\"",
             f"alter VAP dc={high:g}",
             f"alter VAN dc={low:g}",
             "op",
@@ -318,11 +341,12 @@ def read_rows(output, points, corner):
             raise SizingError(f"{point}: ngspice printed a row of the wrong length")
         if not all(math.isfinite(value) for value in maximum + minimum):
             raise SizingError(f"{point}: ngspice printed nan or inf")
-        i_q, v_tail, i_direct, i_residual, i_sink = maximum
+        i_q, v_tail, i_direct, i_residual, i_sink, eta_pair = maximum
         i_load, i_leak, v_out, v_ocm, eta = minimum[:len(MINIMUM_FIELDS)]
         values = dict(zip(kinds, minimum[len(MINIMUM_FIELDS):]))
         result[point] = Bias(
             i_q=abs(i_q), v_tail=v_tail, i_direct=abs(i_direct), i_residual=abs(i_residual), i_sink=abs(i_sink),
+            eta_pair=eta_pair,
             i_load=abs(i_load), i_leak=abs(i_leak), v_out=v_out, v_ocm=v_ocm, eta_load=eta,
             r_e=group_resistance("RE", values) / 2,
             r_load=group_resistance("RL1", values),
@@ -400,36 +424,65 @@ def parallel(first, second):
 
 @dataclass(frozen=True)
 class Stage:
-    """One half of the stage at one end of V_AGC."""
+    """One half of the stage at one steering state."""
 
     pair_gm: float
-    direct_gm: float
-    sink_gm: float
     r_out: float
     r_diode: float
     gain: float
 
 
+@dataclass(frozen=True)
+class Steering:
+    """Currents of one side's direct path, source-follower load and CM sink."""
+
+    direct: float
+    load: float
+    sink: float
+
+
+def steering(bias, fraction):
+    """The state with a fraction of the steered current on the load side, 0 at maximum gain.
+
+    The mirrors are linear, so the direct path and the load move in proportion between
+    their currents at the two ends. The CM loop holds the outputs, so R_L and the pair keep
+    their currents and the sink takes up the rest."""
+    if not 0 <= fraction <= 1:
+        raise ValueError(f"fraction {fraction:g} is outside 0 to 1")
+    direct = bias.i_direct + fraction * (bias.i_leak - bias.i_direct)
+    load = bias.i_residual + fraction * (bias.i_load - bias.i_residual)
+    sink = bias.i_sink + direct - bias.i_direct + load - bias.i_residual
+    if not sink > 0:
+        raise SizingError(f"the CM sinks would have to source {-sink * 1e6:.1f} uA at fraction {fraction:g}")
+    return Steering(direct, load, sink)
+
+
 def stage(point, bias, end, load_scale=1.0):
     """The gain law at the "maximum" or "minimum" gain end of V_AGC.
 
-    G = (R_out || r_d) / (R_e + 1/gm) with R_out = R_L || r_o,MP || r_o,MTN || r_o,M (1 + gm R_e) || R_sense.
     The sink is read at its maximum-gain current at both ends; at the minimum-gain end the loads
     swamp it."""
-    currents = {"maximum": (bias.i_direct, bias.i_residual), "minimum": (bias.i_leak, bias.i_load)}
-    if end not in currents:
+    states = {"maximum": Steering(bias.i_direct, bias.i_residual, bias.i_sink),
+              "minimum": Steering(bias.i_leak, bias.i_load, bias.i_sink)}
+    if end not in states:
         raise ValueError(f"end {end!r} is neither maximum nor minimum")
-    direct_current, load_current = currents[end]
+    return steered_stage(point, bias, states[end], load_scale)
+
+
+def steered_stage(point, bias, state, load_scale=1.0):
+    """The gain law at one steering state.
+
+    G = (R_out || r_d) / (R_e + 1/gm) with R_out = R_L || r_o,MP || r_o,MTN || r_o,M (1 + gm R_e) || R_sense."""
     pair = device_point("M1", point, bias.i_q, bias.v_out - bias.v_tail)
-    direct = device_point("MP1", point, direct_current, point.vdd - bias.v_out)
-    load = device_point("MD1", point, load_current, SATURATED, load_scale)
-    sink = device_point("MTN1", point, bias.i_sink, bias.v_out)
+    direct = device_point("MP1", point, state.direct, point.vdd - bias.v_out)
+    load = device_point("MD1", point, state.load, SATURATED, load_scale)
+    sink = device_point("MTN1", point, state.sink, bias.v_out)
 
     r_pair = (1 + pair.gm * bias.r_e) / pair.gds
     r_out = 1 / (1 / bias.r_load + direct.gds + sink.gds + 1 / r_pair + 1 / bias.r_sense)
     r_diode = 1 / (load.gm * (1 + bias.eta_load))
     gain = parallel(r_out, r_diode) / (bias.r_e + 1 / pair.gm)
-    return Stage(pair.gm, direct.gm, sink.gm, r_out, r_diode, gain)
+    return Stage(pair.gm, r_out, r_diode, gain)
 
 
 def maximum_gain_db(point, bias):
@@ -459,21 +512,63 @@ class Noise:
     resistance: float
 
 
-def noise(point, bias):
-    """Differential input-referred noise at maximum gain, V/rtHz, and its resistance v_n^2 / 4kT."""
+def reduced(point, bias, reduction_db=REDUCTION_DB, steps=REDUCTION_STEPS):
+    """The steering state at which the gain law stands reduction_db below its maximum.
+
+    A fixed number of bisection steps on the steered fraction; the law's gain falls as the
+    fraction rises."""
+    top = stage(point, bias, "maximum").gain
+
+    def reduction(fraction):
+        return DB_PER_NEPER * math.log(top / steered_stage(point, bias, steering(bias, fraction)).gain)
+
+    if reduction(1.0) < reduction_db:
+        raise SizingError(f"{point}: the law's gain falls {reduction(1.0):.2f} dB over the whole steering range, "
+                          f"short of {reduction_db:g} dB")
+    low, high = 0.0, 1.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if reduction(middle) < reduction_db:
+            low = middle
+        else:
+            high = middle
+    return steering(bias, (low + high) / 2)
+
+
+def noise(point, bias, state=None):
+    """Differential input-referred noise, V/rtHz, and its resistance v_n^2 / 4kT.
+
+    At maximum gain unless a steering state is given. Each device's drain noise comes from
+    the noise table at its own current. Noise currents at the outputs reach the input through
+    the pair's transconductance gm / (1 + (1 + eta) gm R_e), where eta is the pair's gmb/gm:
+    the sources of M1 and M2 move with the signal, and their bodies do not. For the same reason
+    the degeneration and the tails reach the input through 1 + eta. The transistors' r_o are
+    not thermal, so only R_L and R_sense count as resistors at the outputs."""
+    if state is None:
+        state = Steering(bias.i_direct, bias.i_residual, bias.i_sink)
     four_kt = 4 * BOLTZMANN * (point.temp + ZERO_CELSIUS)
-    half = stage(point, bias, "maximum")
-    transconductance = 1 / (bias.r_e + 1 / half.pair_gm)
+    pair_vds = bias.v_out - bias.v_tail
+    pair = device_point("M1", point, bias.i_q, pair_vds)
+    body = 1 + bias.eta_pair
+    transconductance = pair.gm / (1 + body * pair.gm * bias.r_e)
+
     terms = {
-        "degeneration": four_kt * 2 * bias.r_e,
-        "pair": 2 * four_kt * GAMMA / half.pair_gm,
-        "split tails": 2 * 2 * CHARGE * bias.i_q * bias.r_e**2,
-        "direct path": 2 * four_kt * GAMMA * half.direct_gm / transconductance**2,
-        "CM sinks": 2 * four_kt * GAMMA * half.sink_gm / transconductance**2,
-        "loads and sense": 2 * four_kt / (half.r_out * transconductance**2),
+        "degeneration": four_kt * 2 * bias.r_e * body**2,
+        "pair": 2 * drain_noise("M1", point, bias.i_q, pair_vds) / pair.gm**2,
+        "split tails": 2 * drain_noise("MT1", point, bias.i_q, bias.v_tail) * (bias.r_e * body)**2,
+        "direct path": 2 * drain_noise("MP1", point, state.direct, point.vdd - bias.v_out) / transconductance**2,
+        "CM sinks": 2 * drain_noise("MTN1", point, state.sink, bias.v_out) / transconductance**2,
+        "source followers": 2 * drain_noise("MD1", point, state.load, SATURATED) / transconductance**2,
+        "loads and sense": 2 * four_kt * (1 / bias.r_load + 1 / bias.r_sense) / transconductance**2,
     }
     power = sum(terms.values())
     return Noise(terms, math.sqrt(power), power / four_kt)
+
+
+def noise_rise_db(point, bias, reduction_db=REDUCTION_DB):
+    """Input-referred noise at reduction_db below maximum gain against that at maximum gain."""
+    return DB_PER_NEPER * math.log(noise(point, bias, reduced(point, bias, reduction_db)).density
+                                   / noise(point, bias).density)
 
 
 @dataclass(frozen=True)
@@ -524,6 +619,7 @@ class Figures:
     maximum_gain_db: float
     overload: float
     noise: Noise
+    noise_rise_db: float
     slope: float
     window: Window
     range_db: float
@@ -535,6 +631,7 @@ def figures(point, bias):
         maximum_gain_db=maximum_gain_db(point, bias),
         overload=overload(bias),
         noise=noise(point, bias),
+        noise_rise_db=noise_rise_db(point, bias),
         slope=slope_db_per_volt(point, bias),
         window=window(point, bias),
         range_db=gain_range_db(point, bias),
@@ -551,22 +648,23 @@ def report(results, nominal, range_min):
     terms = ", ".join(f"{name} {math.sqrt(value) * 1e9:.2f}" for name, value in typical.noise.terms.items())
     lines.append(f"  noise               {typical.noise.density * 1e9:.2f} nV/rtHz, R_n {typical.noise.resistance:.0f} ohm "
                  f"({terms} nV/rtHz)")
+    lines.append(f"  noise rise          {typical.noise_rise_db:.2f} dB at {REDUCTION_DB:g} dB gain reduction")
     lines.append(f"  slope               {typical.slope:.0f} dB/V")
     lines.append(f"  window              {typical.window.floor:.3f} to {typical.window.ceiling:.3f} V, "
                  f"target {typical.window.target:.3f} V")
     lines.append(f"  range               {typical.range_db:.1f} dB, {typical.quarter_range_db:.1f} dB with the load W at a quarter")
     lines.append("")
 
-    header = (f"{'point':<18}{'G_max':>7}{'overload':>9}{'v_n':>6}{'R_n':>6}{'slope':>7}"
+    header = (f"{'point':<18}{'G_max':>7}{'overload':>9}{'v_n':>6}{'R_n':>6}{'rise':>6}{'slope':>7}"
               f"{'floor':>7}{'ceiling':>8}{'target':>7}{'inside':>7}{'range':>7}{'quarter':>8}")
     lines.append(header)
-    lines.append(f"{'':<18}{'dB':>7}{'mV':>9}{'nV':>6}{'ohm':>6}{'dB/V':>7}{'V':>7}{'V':>8}{'V':>7}{'':>7}{'dB':>7}{'dB':>8}")
+    lines.append(f"{'':<18}{'dB':>7}{'mV':>9}{'nV':>6}{'ohm':>6}{'dB':>6}{'dB/V':>7}{'V':>7}{'V':>8}{'V':>7}{'':>7}{'dB':>7}{'dB':>8}")
     for point, figure in results.items():
         if point == nominal:
             continue
         lines.append(
             f"{str(point):<18}{figure.maximum_gain_db:>7.2f}{figure.overload * 1e3:>9.0f}"
-            f"{figure.noise.density * 1e9:>6.2f}{figure.noise.resistance:>6.0f}{figure.slope:>7.0f}"
+            f"{figure.noise.density * 1e9:>6.2f}{figure.noise.resistance:>6.0f}{figure.noise_rise_db:>6.2f}{figure.slope:>7.0f}"
             f"{figure.window.floor:>7.3f}{figure.window.ceiling:>8.3f}{figure.window.target:>7.3f}"
             f"{'yes' if figure.window.inside else 'NO':>7}{figure.range_db:>7.1f}{figure.quarter_range_db:>8.1f}"
         )

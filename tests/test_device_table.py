@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +13,8 @@ from agc_primitives.devices import DEVICES
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
+CHARGE = 1.602176634e-19  # C
+CASES = Path(__file__).parent / "cases"
 
 
 def every_curve():
@@ -25,16 +28,18 @@ def every_curve():
 
 
 def simulate_point(tmp_path, device, length, corner, temperature, vds, vgs):
-    """I_D, gm and gds of one W = 10 um device from the model's own operating point."""
+    """I_D, gm, gds and drain noise of one W = 10 um device from the model's own operating point.
+
+    The drain noise is read through a current-controlled source on the drain's supply, A^2/Hz."""
     assert shutil.which("ngspice"), "ngspice not on PATH"
 
     model = DEVICES[device].model
     if DEVICES[device].polarity == "n":
-        supplies = [f"Vdrain drain 0 {vds}", f"Vgate gate 0 {vgs}"]
+        supplies = [f"Vdrain drain 0 {vds}", f"Vgate gate 0 {vgs} ac 1"]
         instance = f"X1 drain gate 0 0 {model} w=10 l={length}"
     else:
         rail = characterise.RAIL
-        supplies = [f"Vrail rail 0 {rail}", f"Vdrain drain 0 {rail - vds}", f"Vgate gate 0 {rail - vgs}"]
+        supplies = [f"Vrail rail 0 {rail}", f"Vdrain drain 0 {rail - vds}", f"Vgate gate 0 {rail - vgs} ac 1"]
         instance = f"X1 drain gate rail rail {model} w=10 l={length}"
     inner = f"@m.x1.m{model}"
     deck = "\n".join(
@@ -44,10 +49,13 @@ def simulate_point(tmp_path, device, length, corner, temperature, vds, vgs):
             f".temp {temperature}",
             *supplies,
             instance,
+            "Hsense sense 0 Vdrain 1",
             ".control",
             "set num_threads=1",
             "op",
             f"print i(Vdrain) {inner}[gm] {inner}[gds]",
+            f"noise v(sense) Vgate lin 1 {characterise.NOISE_FREQUENCY:g} {characterise.NOISE_FREQUENCY:g}",
+            "print onoise_spectrum",
             ".endc",
             ".end",
             "",
@@ -63,6 +71,7 @@ def simulate_point(tmp_path, device, length, corner, temperature, vds, vgs):
         abs(float(printed["i(vdrain)"])),
         abs(float(printed[f"{inner.lower()}[gm]"])),
         abs(float(printed[f"{inner.lower()}[gds]"])),
+        float(printed["onoise_spectrum"]) ** 2,
     )
 
 
@@ -73,7 +82,7 @@ def simulate_point(tmp_path, device, length, corner, temperature, vds, vgs):
 )
 def test_table_agrees_with_a_second_simulation(tmp_path, device, corner, temperature, vgs):
     length, vds = 0.7, 0.4
-    current, gm, gds = simulate_point(tmp_path, device, length, corner, temperature, vds, vgs)
+    current, gm, gds, noise = simulate_point(tmp_path, device, length, corner, temperature, vds, vgs)
 
     point = device_table.operating_point(device, length, corner, temperature, vds, current / 10)
     table_current = device_table.current_for(device, length, corner, temperature, vds, vgs) * 10
@@ -87,6 +96,9 @@ def test_table_agrees_with_a_second_simulation(tmp_path, device, corner, tempera
     # gds turns from channel-length modulation to DIBL along the sweep, so log-to-log steps are coarse
     assert point.gds_per_um * 10 == pytest.approx(gds, rel=0.15)
 
+    density = device_table.drain_noise(device, length, corner, temperature, vds, current / 10)
+    assert density * 10 == pytest.approx(noise, rel=0.05)
+
 
 def test_table_covers_every_point_once():
     lines = characterise.TABLE.read_text().splitlines()
@@ -99,6 +111,99 @@ def test_table_covers_every_point_once():
         assert list(sweep.vgs) == pytest.approx(characterise.GATE_VOLTAGES)
     assert len(rows) == len(list(every_curve())) * len(characterise.GATE_VOLTAGES)
     assert characterise.TABLE.stat().st_size < 500_000
+
+
+def test_noise_table_covers_every_point_once():
+    lines = characterise.NOISE_TABLE.read_text().splitlines()
+
+    assert lines[0] == characterise.COMMENT
+    assert characterise.NOISE_HEADER in lines
+    rows = [line for line in lines if line and not line.startswith("#")][1:]
+    assert len(rows) == len(set(line.rsplit(",", 1)[0] for line in rows))
+    assert len(rows) == len(list(every_curve())) * len(characterise.GATE_VOLTAGES)
+    assert characterise.NOISE_TABLE.stat().st_size < 500_000
+
+
+def test_weak_inversion_noise_near_shot_noise():
+    # the kit's nfet reads about twice 2 q I_D in weak inversion, its pfet about two thirds
+    for device, low, high in ((NFET, 1.5, 2.5), (PFET, 0.4, 0.9)):
+        for length in LENGTHS:
+            sweep = device_table.curve(device, length, "tt", 27, 0.4)
+            noise = device_table.drain_noise(device, length, "tt", 27, 0.4, sweep.id_per_um[4])
+            assert low < noise / (2 * CHARGE * sweep.id_per_um[4]) < high, (device, length)
+
+
+def test_noise_lookup_returns_a_tabulated_row_and_clamps_the_drain():
+    sweep = device_table.curve(NFET, 0.7, "tt", 27, 0.15)
+    tabulated = device_table._noise_curves()[(NFET, 0.7, "tt", 27, 0.15)][20]
+
+    assert device_table.drain_noise(NFET, 0.7, "tt", 27, 0.15, sweep.id_per_um[20]) == pytest.approx(tabulated)
+    assert device_table.drain_noise(NFET, 0.7, "tt", 27, 0.05, sweep.id_per_um[20]) == pytest.approx(tabulated)
+
+
+@pytest.mark.parametrize(
+    "arguments, words",
+    [
+        ((NFET, 0.7, "tt", 27, 0.4, 1e-3), "outside the table"),
+        ((NFET, 0.7, "tt", 27, 0.4, 1e-16), "outside the table"),
+        ((NFET, 0.7, "tt", 27, 0.4, 0), "positive magnitude"),
+        ((NFET, 0.7, "tt", 27, -0.4, 1e-6), "positive magnitude"),
+        ((NFET, 0.7, "nokit", 27, 0.4, 1e-6), "corner 'nokit'"),
+    ],
+)
+def test_refused_noise_lookup(arguments, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        device_table.drain_noise(*arguments)
+
+
+@pytest.fixture
+def noise_table(monkeypatch):
+    """Points the lookup at another noise table; the real one is read again afterwards."""
+
+    def use(path):
+        monkeypatch.setattr(device_table, "NOISE_TABLE", path)
+        device_table._noise_curves.cache_clear()
+
+    yield use
+    device_table._noise_curves.cache_clear()
+
+
+@pytest.mark.parametrize(
+    "case, words",
+    [
+        ("absent.csv", "noise table"),
+        ("bad_header.csv", "does not start with the header"),
+        ("gate_missing.csv", "gate voltages"),
+        ("zero_noise.csv", "is not positive"),
+        ("one_sweep.csv", "its sweeps differ from the device table's"),
+    ],
+)
+def test_garbled_noise_table_refused(noise_table, case, words):
+    noise_table(CASES / "noise_table" / case)
+
+    with pytest.raises(ValueError, match=re.escape(words)):
+        device_table.drain_noise(NFET, 0.7, "tt", 27, 0.4, 1e-6)
+
+
+def test_noise_rows_read():
+    assert characterise.read_noise(CASES / "noise_rows" / "good.txt", "tt").shape == (
+        len(characterise.GATE_VOLTAGES), len(characterise.instances()))
+
+
+@pytest.mark.parametrize(
+    "case, words",
+    [
+        ("absent.txt", "wrote no absent.txt"),
+        ("nan.txt", "holds nan or inf"),
+        ("short.txt", "has 40 rows of 7 columns, expected 41 of 7"),
+        ("frequency.txt", "is not at 1e+07 Hz"),
+        ("garbled.txt", "does not parse"),
+        ("missing_column.txt", "does not parse"),
+    ],
+)
+def test_garbled_noise_rows_refused(case, words):
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(words)):
+        characterise.read_noise(CASES / "noise_rows" / case, "tt")
 
 
 def test_gm_over_id_stays_below_the_thermal_limit():
@@ -198,10 +303,11 @@ def test_refused_lookup(arguments, words):
 
 def test_failing_corner_writes_no_table(tmp_path, monkeypatch, capsys):
     out = tmp_path / "device_table.csv"
+    noise_out = tmp_path / "device_noise.csv"
     monkeypatch.setattr(characterise, "CORNERS", ("nokit",))
 
-    assert characterise.main(["--out", str(out)]) == 1
-    assert not out.exists()
+    assert characterise.main(["--out", str(out), "--noise-out", str(noise_out)]) == 1
+    assert not out.exists() and not noise_out.exists()
     message = capsys.readouterr().err
     assert message.count("\n") == 1 and "corner nokit" in message
 

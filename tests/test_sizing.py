@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import subprocess
@@ -6,16 +7,43 @@ import pytest
 
 from agc_primitives import sizing
 from agc_primitives.characterise import SPICE_INIT, kit_library
+from agc_primitives.devices import DEVICES
+from schematics import agc_stage
 
 # V_AGC over the steep part at tt, in 10 mV steps
 SWEEP = [round(-0.3 + 0.01 * step, 2) for step in range(31)]
 IN_CIRCUIT_DRIVE = 0.02  # V, differential DC input that reads R_e in the stage
+NOISE_BENCH = sizing.ROOT / "benches" / "noise.sp"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+# the devices behind each term of the noise budget
+NOISE_GROUPS = {
+    "degeneration": ("RE",),
+    "pair": ("M1", "M2"),
+    "split tails": ("MT1", "MT2"),
+    "direct path": ("MP1", "MP2"),
+    "CM sinks": ("MTN1", "MTN2"),
+    "source followers": ("MD1", "MD2"),
+    "loads and sense": ("RL1", "RL2", "RS1", "RS2"),
+}
 
 
 def bench_elements():
     """The gain bench up to its control block: parameters, drive, loads and the stage."""
     text = sizing.BENCH.read_text()
     return text[:text.index(".control")].splitlines()[1:]
+
+
+def noise_vectors(group):
+    """ngspice's noise vectors at the output for every unit of the named devices."""
+    for name in group:
+        if name.startswith("R"):
+            for resistor, *_ in agc_stage.RESISTORS:
+                if resistor.split("_")[0] == name:
+                    yield from (f"onoise_r.xdut.x{resistor.lower()}.x0.{part}" for part in ("rbody", "rhead"))
+        else:
+            model = DEVICES[sizing.devices()[name].table].model
+            yield from (f"onoise.m.xdut.x{label.lower()}.m{model}" for label in sizing.unit_labels(name))
 
 
 def deck(netlist, point, sweep):
@@ -47,9 +75,11 @@ def deck(netlist, point, sweep):
         "ac lin 1 1meg 1meg",
         "let gain = db(v(outp) - v(outn))",
         "echo \"gain_low $&gain\"",
-        "noise v(outp,outn) VIN lin 1 10meg 10meg",
+        "noise v(outp,outn) VIN lin 1 10meg 10meg 1",
         "let density = inoise_spectrum",
         "echo \"noise $&density\"",
+        "print onoise_spectrum",
+        *(f"print {vector}" for group in NOISE_GROUPS.values() for vector in noise_vectors(group)),
         f"alter VIN dc={IN_CIRCUIT_DRIVE:g}",
         "op",
         "let rdeg = abs(v(xdut.s1, xdut.s2) / (@r.xdut.xre_0.x0.rbody[i] + @r.xdut.xre_1.x0.rbody[i]))",
@@ -100,16 +130,36 @@ def simulate(folder, netlist, point, sweep):
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
 
-    values, curve = {}, []
+    values, curve, printed = {}, [], {}
     for line in result.stdout.splitlines():
         fields = line.split()
         if fields and fields[0] in NAMES:
             values.update(zip(NAMES[fields[0]], map(float, fields[1:]), strict=True))
         elif fields and fields[0] == "sweep":
             curve.append((float(fields[1]), float(fields[2])))
+        elif len(fields) == 3 and fields[0].startswith("onoise") and fields[1] == "=":
+            printed[fields[0]] = float(fields[2])
     assert set(values) == {name for names in NAMES.values() for name in names}, result.stdout[-2000:]
     values["curve"] = curve
+
+    # each group's noise power at the input, V^2/Hz
+    gain = printed["onoise_spectrum"] / values["noise"]
+    values["noise_groups"] = {term: sum(printed[vector] ** 2 for vector in noise_vectors(group)) / gain**2
+                              for term, group in NOISE_GROUPS.items()}
     return values
+
+
+def noise_bench_deck(netlist, point):
+    """The noise bench as signoff runs it, with the kit's models and the stage's netlist."""
+    parameters = dict(field.split("=") for field in NOISE_BENCH.read_text().splitlines()[1].split()[1:])
+    assert sizing.spice_number(parameters["vdd"]) == point.vdd
+    return "\n".join([
+        "* noise bench against the budget",
+        f".lib {kit_library()} {point.corner}",
+        f".include {netlist}",
+        f".temp {point.temp:g}",
+        NOISE_BENCH.read_text().split("\n", 1)[1],
+    ])
 
 
 def quarter_width(text):
@@ -142,6 +192,32 @@ def nominal():
 @pytest.fixture(scope="module")
 def bias(netlist, nominal):
     return sizing.simulate_bias([nominal], netlist)[nominal]
+
+
+@pytest.fixture(scope="module", autouse=True)
+def noise_bench_run(netlist, nominal, tmp_path_factory):
+    """The noise bench at the nominal point, started with the module so that it runs beside the other decks."""
+    folder = tmp_path_factory.mktemp("noise_bench")
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "noise.sp").write_text(noise_bench_deck(netlist, nominal))
+    with open(folder / "noise.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "noise.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    yield process, folder / "noise.log"
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+
+
+@pytest.fixture(scope="module")
+def noise_bench(noise_bench_run):
+    process, log = noise_bench_run
+    process.wait(timeout=600)
+    output = log.read_text()
+    assert process.returncode == 0, output[-2000:]
+    assert not re.search(r"(?m)^\s*(Error|Warning from checkvalid)", output), output[-2000:]
+    figures = {match.group(1): float(match.group(2)) for match in map(FIGURE.match, output.splitlines()) if match}
+    assert {"vn_in_nv", "noise_rise_db"} <= figures.keys(), output[-2000:]
+    return figures
 
 
 @pytest.fixture(scope="module")
@@ -209,24 +285,131 @@ def test_slope_stays_within_its_known_miss(bias, nominal, simulated):
     assert 1.0 < sizing.slope_db_per_volt(nominal, bias) / steepest(simulated["curve"]) < 1.5
 
 
-NOISE_MISS = ("known miss, 5.86 against 7.58 nV/rtHz at tt: with gamma = 2/3 the direct path, the CM sinks and "
-              "the pair read below ngspice's per-device noise, and 2 q I_q reads the tails low")
-
-
-@pytest.mark.xfail(strict=True, reason=NOISE_MISS)
 def test_noise_at_maximum_gain(bias, nominal, simulated):
     law = sizing.noise(nominal, bias)
     four_kt = 4 * sizing.BOLTZMANN * (nominal.temp + sizing.ZERO_CELSIUS)
 
-    # gamma 2/3 of long channels against the model's short-channel noise, and 2 q I_q for tails in moderate inversion
+    # 3% high, mostly from the tails: the table's L = 0.7 um for their 1 um, and their own r_o left out
     assert law.density == pytest.approx(simulated["noise"], rel=0.2)
     assert law.resistance == pytest.approx(simulated["noise"] ** 2 / four_kt, rel=0.4)
 
 
-def test_noise_stays_within_its_known_miss(bias, nominal, simulated):
-    # every term reads low, so the budget reads low and by less than a third
-    ratio = sizing.noise(nominal, bias).density / simulated["noise"]
-    assert 0.67 < ratio < 1
+def terms_off(terms, simulated):
+    """The terms more than 1 dB from their devices' noise in ngspice, of those above 5% of the total."""
+    total = simulated["noise"] ** 2
+    return [term for term, power in simulated["noise_groups"].items()
+            if power > 0.05 * total and abs(10 * math.log10(terms[term] / power)) > 1]
+
+
+def test_noise_terms_against_the_devices(bias, nominal, simulated):
+    terms = sizing.noise(nominal, bias).terms
+    groups = simulated["noise_groups"]
+
+    # the budget's devices carry all of ngspice's noise; the rest is common mode
+    assert sum(groups.values()) == pytest.approx(simulated["noise"] ** 2, rel=0.01)
+    assert terms.keys() == groups.keys()
+    assert terms_off(terms, simulated) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_terms_off_at_the_edges(order):
+    total = 1.0
+    groups = [("pair", 0.3), ("split tails", 0.3), ("direct path", 0.3), ("CM sinks", 0.049), ("loads and sense", 0.051)]
+    terms = {"pair": 0.3 * 10 ** 0.099, "split tails": 0.3 * 10 ** 0.101, "direct path": 0.3 * 10 ** -0.101,
+             "CM sinks": 0.049 * 4, "loads and sense": 0.051 * 10 ** -0.099}
+    simulated = {"noise": math.sqrt(total), "noise_groups": dict(groups[::order])}
+
+    assert sorted(terms_off(terms, simulated)) == ["direct path", "split tails"]
+
+
+def within_one_db(law, bench):
+    return abs(20 * math.log10(law / bench)) <= 1
+
+
+@pytest.mark.parametrize("law, bench, inside", [
+    (1.122, 1.0, True), (1.123, 1.0, False), (1.0, 1.122, True), (1.0, 1.123, False),
+])
+def test_one_db_comparison_at_its_edges(law, bench, inside):
+    assert within_one_db(law, bench) == inside
+
+
+def test_noise_bench_repeats_the_simulated_noise(simulated, noise_bench):
+    assert noise_bench["vn_in_nv"] * 1e-9 == pytest.approx(simulated["noise"], rel=1e-4)
+
+
+def test_noise_budget_against_the_bench(bias, nominal, noise_bench):
+    assert within_one_db(sizing.noise(nominal, bias).density * 1e9, noise_bench["vn_in_nv"])
+
+
+def test_noise_rise_against_the_bench(bias, nominal, noise_bench):
+    assert sizing.noise_rise_db(nominal, bias) == pytest.approx(noise_bench["noise_rise_db"], abs=1)
+
+
+def double_drain_noise(monkeypatch, device):
+    drain_noise = sizing.drain_noise
+
+    def doubled(name, *arguments, **keywords):
+        return drain_noise(name, *arguments, **keywords) * (2 if name == device else 1)
+
+    monkeypatch.setattr(sizing, "drain_noise", doubled)
+
+
+# Doubling the pair's term (12% of the power) moves the total by under half a dB, so the
+# comparison with the bench cannot see it; the comparison by terms does.
+@pytest.mark.parametrize("device", ["MT1", "MP1", "MTN1"])
+def test_a_doubled_term_fails_against_the_bench(monkeypatch, bias, nominal, noise_bench, device):
+    double_drain_noise(monkeypatch, device)
+    assert not within_one_db(sizing.noise(nominal, bias).density * 1e9, noise_bench["vn_in_nv"])
+
+
+@pytest.mark.parametrize("device, term", [
+    ("M1", "pair"), ("MT1", "split tails"), ("MP1", "direct path"), ("MTN1", "CM sinks"),
+])
+def test_a_doubled_term_fails_against_its_devices(monkeypatch, bias, nominal, simulated, device, term):
+    double_drain_noise(monkeypatch, device)
+    assert terms_off(sizing.noise(nominal, bias).terms, simulated) == [term]
+
+
+def test_steering_ends_and_sink(bias):
+    maximum = sizing.steering(bias, 0)
+    minimum = sizing.steering(bias, 1)
+
+    assert (maximum.direct, maximum.load, maximum.sink) == pytest.approx((bias.i_direct, bias.i_residual, bias.i_sink))
+    assert (minimum.direct, minimum.load) == pytest.approx((bias.i_leak, bias.i_load))
+    # the sink takes what the outputs gain, R_L and the pair keeping theirs
+    assert minimum.sink == pytest.approx(bias.i_sink + bias.i_load + bias.i_leak - bias.i_direct - bias.i_residual)
+
+
+@pytest.mark.parametrize("fraction", [-0.001, 1.001])
+def test_steering_outside_its_range_refused(bias, fraction):
+    with pytest.raises(ValueError, match="outside 0 to 1"):
+        sizing.steering(bias, fraction)
+
+
+def test_steering_that_needs_a_sourcing_sink_refused(bias):
+    # loads that take 1 uA less at the minimum-gain end than the direct path and the sink give up
+    short = dataclasses.replace(bias, i_load=bias.i_direct - bias.i_leak + bias.i_residual - bias.i_sink - 1e-6)
+
+    assert sizing.steering(short, 0.98).sink > 0
+    with pytest.raises(sizing.SizingError, match="would have to source 1.0 uA"):
+        sizing.steering(short, 1)
+
+
+def test_reduced_state_lands_on_its_reduction(bias, nominal):
+    top = sizing.stage(nominal, bias, "maximum").gain
+    for reduction in (6, 12, 24):
+        state = sizing.reduced(nominal, bias, reduction)
+        gain = sizing.steered_stage(nominal, bias, state).gain
+        assert 20 * math.log10(top / gain) == pytest.approx(reduction, abs=0.01)
+
+
+def test_reduction_beyond_the_law_refused(bias, nominal):
+    whole = 20 * math.log10(sizing.stage(nominal, bias, "maximum").gain
+                            / sizing.steered_stage(nominal, bias, sizing.steering(bias, 1)).gain)
+
+    assert sizing.reduced(nominal, bias, whole - 0.01)
+    with pytest.raises(sizing.SizingError, match="short of"):
+        sizing.reduced(nominal, bias, whole + 0.01)
 
 
 def test_overload(bias, simulated):

@@ -1,0 +1,102 @@
+* agc_stage noise bench: input-referred noise at 10 MHz at maximum gain and at 12 dB gain reduction
+.param vdd=1.2 agc_cm=0.25 agc_span=0.5 reduction=12 steps=10
+.csparam agc_cm={agc_cm}
+.csparam agc_span={agc_span}
+.csparam reduction={reduction}
+.csparam steps={steps}
+
+VDD VDD 0 {vdd}
+IREF VDD IREF 20u
+VAP AGCP 0 {agc_cm}
+VAN AGCN 0 {agc_cm}
+
+* differential drive around the stage's own VICM; VIN is the noise input
+VIN IND 0 dc 0 ac 1
+EIP INP 0 VICM 0 1
+EIN INN 0 VICM 0 1
+EDP INPD INP IND 0 0.5
+EDN INND INN IND 0 -0.5
+
+CLP OUTP 0 0.5p
+CLN OUTN 0 0.5p
+XDUT VDD 0 INPD INND OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+
+.control
+set num_threads=1
+
+* values cross plots as strings because every analysis opens a new plot
+
+* maximum gain is the low end of V_AGC
+let vp = agc_cm - agc_span / 2
+let vn = agc_cm + agc_span / 2
+alter VAP dc = $&vp
+alter VAN dc = $&vn
+ac lin 1 10meg 10meg
+let gain = db(v(outp) - v(outn))
+set top_text = "$&gain"
+noise v(outp, outn) VIN lin 1 10meg 10meg
+let density = inoise_spectrum
+set top_noise_text = "$&density"
+
+* minimum gain end, which must lie at least 12 dB down
+let vp = agc_cm + agc_span / 2
+let vn = agc_cm - agc_span / 2
+alter VAP dc = $&vp
+alter VAN dc = $&vn
+ac lin 1 10meg 10meg
+let short = $top_text - db(v(outp) - v(outn)) lt reduction
+set short_text = "$&short"
+
+if $short_text
+  echo "noise bench: the gain falls less than $&reduction dB over V_AGC -$&agc_span to $&agc_span V, so there is no noise_rise_db"
+else
+  * bisection on V_AGC, a fixed number of halvings of the span
+  let low = -agc_span
+  let high = agc_span
+  set low_text = "$&low"
+  set high_text = "$&high"
+  set count = 0
+  while $count < $&steps
+    let middle = ($low_text + $high_text) / 2
+    let vp = agc_cm + middle / 2
+    let vn = agc_cm - middle / 2
+    alter VAP dc = $&vp
+    alter VAN dc = $&vn
+    set middle_text = "$&middle"
+    ac lin 1 10meg 10meg
+    let below = $top_text - db(v(outp) - v(outn)) lt reduction
+    if below
+      set low_text = "$middle_text"
+    else
+      set high_text = "$middle_text"
+    end
+    let next = $count + 1
+    set count = "$&next"
+  end
+
+  let vagc = ($low_text + $high_text) / 2
+  let vp = agc_cm + vagc / 2
+  let vn = agc_cm - vagc / 2
+  alter VAP dc = $&vp
+  alter VAN dc = $&vn
+  set vagc_text = "$&vagc"
+  ac lin 1 10meg 10meg
+  let gain = db(v(outp) - v(outn))
+  set reduced_text = "$&gain"
+  noise v(outp, outn) VIN lin 1 10meg 10meg
+  let density = inoise_spectrum
+  set reduced_noise_text = "$&density"
+end
+
+setplot new
+let vn_in_nv = $top_noise_text * 1e9
+let gain_max_db = $top_text
+print vn_in_nv gain_max_db
+if $short_text = 0
+  let vagc_reduced = $vagc_text
+  let reduction_db = $top_text - $reduced_text
+  let noise_rise_db = db($reduced_noise_text / $top_noise_text)
+  print vagc_reduced reduction_db noise_rise_db
+end
+.endc
+.end
