@@ -6,7 +6,7 @@ Each primitive is one placement record under `cells/`. The tiler draws it into G
 
 The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by the gain bench (`benches/gain.sp`, with its post script `measure/gain.py`) and the HD3 bench (`benches/hd3.sp`, with `measure/hd3.py`). Its layout comes later. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
 
-The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 -m agc_primitives.sizing`). The table, `agc_primitives/data/device_table.csv`, is written by `python3 -m agc_primitives.characterise` with ngspice and is committed; its tests compare it with a fresh ngspice run at two points.
+The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 -m agc_primitives.sizing`). The tables, `agc_primitives/data/device_table.csv` (currents and conductances) and `agc_primitives/data/device_noise.csv` (drain noise at 10 MHz, for the noise budget), are written by `python3 -m agc_primitives.characterise` with ngspice and are committed; their tests compare them with a fresh ngspice run.
 
 ## Fresh machine
 
