@@ -1,0 +1,78 @@
+* agc_stage settle bench: start-up from a 1 us supply ramp, then a 10 uA common-mode step into both outputs, at both ends of V_AGC
+.param vdd=1.2 agc_cm=0.25 agc_span=0.5
+.param ramp=1u step_at=17u stop=20u edge=1n tick=10n step_current=10u
+.csparam agc_cm={agc_cm}
+.csparam agc_span={agc_span}
+.csparam stop={stop}
+
+* supply and reference ramped from zero, with dc values for op
+VDD VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+IREF VDD IREF dc 20u pwl(0 0 {ramp} 20u)
+VAP AGCP 0 {agc_cm}
+VAN AGCN 0 {agc_cm}
+
+* inputs at the stage's own VICM
+EIP INP 0 VICM 0 1
+EIN INN 0 VICM 0 1
+
+* common-mode step into both outputs
+* VSTEP repeats its flat top every tick to the end of the run. Its breakpoints hold the time step
+* to a few ns while the loop rings. With only a 10 ns maximum step, ff, -20 C, 1.32 V read 11.8% of
+* overshoot against 9.95% with 0.2 ns steps, and 10.1% with the ticks. A maximum step that small
+* over the whole start-up would take several times as long.
+VSTEP STEP 0 dc 0 pwl(0 0 {step_at} 0 {step_at + edge} 1 {step_at + tick} 1) r={step_at + edge}
+GSP 0 OUTP STEP 0 {step_current}
+GSN 0 OUTN STEP 0 {step_current}
+
+CLP OUTP 0 1p
+CLN OUTN 0 1p
+XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+
+.option reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* maximum gain is the low end of V_AGC
+set end = max_gain
+let side = -1
+while side < 2
+  let vp = agc_cm + side * agc_span / 2
+  let vn = agc_cm - side * agc_span / 2
+  alter VAP dc = $&vp
+  alter VAN dc = $&vn
+  let v = side * agc_span
+  set vagc_text = "$&v"
+
+  * operating point of the same circuit
+  op
+  let vo = (v(outp) + v(outn)) / 2
+  let vi = v(vicm)
+  let id = -i(vdd)
+  set vocm_text = "$&vo"
+  set vicm_text = "$&vi"
+  set idd_text = "$&id"
+  setplot new
+  let vagc = $vagc_text
+  let vocm = $vocm_text
+  let vicm = $vicm_text
+  let idd = $idd_text
+  wrdata settle_{$end}_op.txt vocm vicm idd
+
+  * start-up from zero and the step. The post script takes the final values as means over the
+  * last 1 us before the step and the last 1 us of the record. The slowest step response seen
+  * was within 0.1% of its peak 1.1 us after the step.
+  tran 2n $&stop 0 20n uic
+  let vocm = (v(outp) + v(outn)) / 2
+  let vicm = v(vicm)
+  let idd = -i(vdd)
+  wrdata settle_{$end}_tran.txt vocm vicm idd
+
+  let side = side + 2
+  set end = min_gain
+end
+.endc
+.end
