@@ -30,21 +30,25 @@ class OperatingPoint:
     gm_over_id: float
 
 
-@cache
-def _curves():
-    if not TABLE.is_file():
-        raise ValueError(f"device table {TABLE} missing; run python3 -m agc_primitives.characterise")
-    with open(TABLE, newline="") as handle:
+def _sweeps(path, header, what, names):
+    """{(device, l, corner, temp, vds): [[vgs, *names], ...]} from one of the characterised tables."""
+    if not path.is_file():
+        raise ValueError(f"{what} {path} missing; run python3 -m agc_primitives.characterise")
+    with open(path, newline="") as handle:
         lines = [line for line in handle if not line.startswith("#")]
-    if not lines or lines[0].strip() != HEADER:
-        raise ValueError(f"device table {TABLE} does not start with the header {HEADER}")
+    if not lines or lines[0].strip() != header:
+        raise ValueError(f"{what} {path} does not start with the header {header}")
 
     columns = {}
     for row in csv.DictReader(lines):
         key = (row["device"], float(row["l"]), row["corner"], float(row["temp"]), float(row["vds"]))
-        columns.setdefault(key, []).append(
-            [float(row[name]) for name in ("vgs", "id_per_um", "gm_per_um", "gds_per_um")]
-        )
+        columns.setdefault(key, []).append([float(row[name]) for name in ("vgs", *names)])
+    return columns
+
+
+@cache
+def _curves():
+    columns = _sweeps(TABLE, HEADER, "device table", ("id_per_um", "gm_per_um", "gds_per_um"))
 
     curves = {}
     for key, values in columns.items():
@@ -58,17 +62,7 @@ def _curves():
 @cache
 def _noise_curves():
     """Drain noise per um along each sweep of the device table, on the same gate voltages."""
-    if not NOISE_TABLE.is_file():
-        raise ValueError(f"noise table {NOISE_TABLE} missing; run python3 -m agc_primitives.characterise")
-    with open(NOISE_TABLE, newline="") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    if not lines or lines[0].strip() != NOISE_HEADER:
-        raise ValueError(f"noise table {NOISE_TABLE} does not start with the header {NOISE_HEADER}")
-
-    columns = {}
-    for row in csv.DictReader(lines):
-        key = (row["device"], float(row["l"]), row["corner"], float(row["temp"]), float(row["vds"]))
-        columns.setdefault(key, []).append([float(row["vgs"]), float(row["sid_per_um"])])
+    columns = _sweeps(NOISE_TABLE, NOISE_HEADER, "noise table", ("sid_per_um",))
 
     curves = {}
     for key, values in columns.items():

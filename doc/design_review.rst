@@ -3,7 +3,8 @@ Design review
 
 The plan of the forward-AGC stage went through two reviews before any of the stage was built, and
 the changes made during the first schematic study went through a third and a fourth. The HD3
-rework went through a fifth. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part
+rework went through a fifth. The benches built since (noise, settle, CM loop) and the larger
+MCC (300/20, for phase margin) were not reviewed again. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part
 that is not built yet is named as such, and its case stands in ``signoff/pending``.
 
 First review
@@ -55,8 +56,9 @@ First review
      - No row sees an unstable or wrongly started CM loop.
      - high
      - Locked rows startup_settle and cm_loop_overshoot.
-     - The settle bench is not built yet; it has no issue filed yet. Pending under
-       ``agc_stage:spec:startup_settle`` and ``agc_stage:spec:cm_loop_overshoot``.
+     - The settle bench in sign-off at all 30 points on the schematic (start-up and CM step at
+       both ends of V_AGC), and the CM loop bench's rows cm_loop_gain and cm_loop_phase_margin.
+       Pending only for the layout.
    * - 6
      - The sign-off run does not fit in 60 minutes on two cores.
      - high
@@ -80,8 +82,9 @@ First review
      - The direct-path noise term was half its value.
      - medium
      - Term corrected in the budget.
-     - ``tests/test_sizing.py`` compares the noise at maximum gain with ngspice ``.noise``. The
-       noise bench of the specification is not built yet (pending ``agc_stage:spec:noise``).
+     - ``tests/test_sizing.py`` compares each term of the budget with ngspice's per-device noise,
+       and the total with the noise bench at tt, 27 C, 1.2 V, within 1 dB; the budget with the
+       tails', the direct path's or the sinks' drain noise doubled fails the comparison.
    * - 10
      - The output pole reaches into the 10 MHz rows.
      - medium
@@ -116,7 +119,9 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - The settle bench compares the settled output common mode, VICM and supply current with the
        working operating point at each end of the control range, and fails the run when one
        differs by more than 10 mV or 10%.
-     - Not built yet. Pending as ``review:dead_start``.
+     - ``measure/settle.py`` compares the three with an ``.op`` in every run of the settle bench;
+       ``tests/test_measure_settle.py`` has a dead-start record (outputs at VDD) that must fail,
+       and a copy of the deck with IREF never ramped failed on the stage.
    * - 2
      - About 21 steps over a common V_AGC sweep leave five points in the central 20 dB. With the
        plan's weak-inversion law at -20 C (24 dB range, n V_T = 29 mV) the points read 0.73 dB of
@@ -139,9 +144,9 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - medium
      - The pin table states the permitted AGCP/AGCN common-mode range and the V_AGC end values.
        Every bench uses those end values, and the gain bench runs at both common-mode limits.
-     - The pin table in ``doc/agc_stage.rst`` states the range, and the gain bench uses the end
-       values. A run at both common-mode limits is not built yet. Pending as
-       ``review:agc_common_mode``.
+     - The pin table in ``doc/agc_stage.rst`` states 0.25 V +- 20 mV and the end values, which
+       every bench uses. The rows gain_max_agc_cm, gain_range_agc_cm, gain_linearity_agc_cm and
+       cm_shift_agc_cm run the gain bench at 0.23 and 0.27 V at all 30 points in sign-off.
    * - 4
      - The overshoot of ``cm_loop_overshoot`` has no reference. Against the final shift a
        well-damped loop that first moves tens of millivolts and settles at 2 mV reads over 1000%;
@@ -150,7 +155,9 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - Overshoot is the largest excursion past the final value on the side opposite the first peak,
        divided by the first peak's deviation from the final value. The settle bench's post script
        computes it so, with a test for a ringing and a well-damped response.
-     - Not built yet. Pending as ``review:overshoot_reference``.
+     - ``measure/settle.py`` and ``tests/test_measure_settle.py`` (second-order responses of known
+       damping either side of 25%, an overdamped one, a swing that returns to a small shift, and
+       an ngspice RLC tank).
    * - 5
      - No run crosses the resistors against the transistors. At R_e = 360 ohm and I_q = 600 uA,
        both inside the plan's targets, the noise budget at 85 C totals 9.8 nV/rtHz. With the poly
@@ -188,8 +195,8 @@ that came out of it went to a fourth review.
        outputs, with the steering tail fixed, a 200/20 NMOS capacitor on CMO to VSS, and the
        dominant pole at CMO (``doc/agc_stage.rst``).
      - Start-up and 10 uA CM-step transients outside sign-off at eight corner, temperature and
-       supply combinations and both control ends: all settled. The settle bench is not built yet
-       (pending ``startup_settle``, ``cm_loop_overshoot``).
+       supply combinations and both control ends: all settled. The settle bench now runs in
+       sign-off at all 30 points.
    * - 2
      - HD3 at minimum gain read -38.1 to -39.9 dBc at every point at -20 C: x = i_sig/I_D was
        0.39, and the tails at 0.136 V of V_DS delivered 447 uA and raised the signal current.
@@ -222,9 +229,9 @@ that came out of it went to a fourth review.
        fs, 85 C, below the 30 dB the plan asks for, because node A sat at 0.985 V and MQ had
        0.094 V of V_SD.
      - medium
-     - The loop was rebuilt (fault 1), so the figure no longer applies as measured; it has not been
-       measured on the present loop.
-     - Pending as ``review:cm_loop_gain``.
+     - The loop was rebuilt (fault 1). On the present loop the same point is still the worst.
+     - The row cm_loop_gain of the CM loop bench at all 30 points: 22.8 dB at fs, 85 C, 1.08 V,
+       a miss pending as ``agc_stage:spec:cm_loop_gain``.
    * - 6
      - The error amplifier's tail had 23 to 44 mV across it at ss and sf, -20 C, 1.08 V and gave
        2.1 to 3.6 uA of its 10 uA (with the reviewer's assumed sizes).
@@ -273,7 +280,8 @@ points.
      - high
      - MX widened to 16/1 (the reviewer measured 28.4 dB at the worst point with it). The HD3
        rework removed MX; the fifth review measured 17 to 53 dB of DC loop gain on the new loop.
-     - Not measured in our runs. Pending as ``review:cm_loop_gain``.
+     - The row cm_loop_gain at all 30 points (worst 22.8 dB at fs, 85 C, 1.08 V, minimum gain),
+       pending as ``agc_stage:spec:cm_loop_gain``.
    * - 3
      - Phase margin 28.1 degrees (gain margin 5.8 dB) at ff, -20 C, 1.08 V with 1 pF per output;
        a 10 uA CM step undershoots by 45%; 0.3 pF at CMS drops it to 16 degrees.
@@ -281,8 +289,9 @@ points.
      - The compensation capacitor at three times its area with MX at 16/1 (the reviewer measured
        about 54 degrees).
      - Transients outside sign-off: the CM step no longer undershoots by more than 3 mV at the
-       four corners run, and start-up now takes 4 to 5 us at ss, -20 C, 1.08 V. The settle bench
-       is not built yet (pending ``cm_loop_overshoot``, ``startup_settle``).
+       four corners run, and start-up now takes 4 to 5 us at ss, -20 C, 1.08 V. The present loop
+       has its phase margin in the row cm_loop_phase_margin and its overshoot and start-up in the
+       settle bench, both at all 30 points in sign-off.
    * - 4
      - The conducting steering device still has only 20 to 26 mV of V_SD at fs, 85 C, so MQ
        passes 4.8 uA into the loads at maximum gain (18.8 dB there against 20.2 to 21.4 dB
@@ -328,8 +337,8 @@ device list (not committed), and the gain and HD3 rows from ``signoff run``.
        output-referred term. The overload 2 R_e I_q is still 147 mV against the 100 mV peak input,
        and HD3 improved (-46.2 against -45.3 dBc at ss, -20 C, 1.08 V). Runs afterwards read
        9.67 nV/rtHz at ff, 85 C, 1.32 V with resistors high.
-     - The noise bench is not built yet (pending ``agc_stage:spec:noise``). The resistor crossings
-       stand under ``crossings:*``.
+     - The noise bench in sign-off at all 30 points with typical resistors (worst 9.05 nV/rtHz).
+       The resistor crossings stand under ``crossings:*``.
    * - 2
      - The sinks cannot source. At maximum gain each carries only I_MP + I_RL - I_q, 17.5 uA at sf,
        -20 C, 1.08 V with resistors high, and mismatch spreads it by about 11 uA. In 5 of 40
@@ -348,7 +357,8 @@ device list (not committed), and the gain and HD3 rows from ``signoff run``.
      - medium
      - The sinks widened from 200/2 to 300/2, which lowers CMO. The same point without mismatch
        then read 19.2 mV. The mismatch case was not run again.
-     - Pending under ``crossings:*`` and ``review:cm_loop_gain``.
+     - Pending under ``crossings:*``. With typical resistors the row cm_loop_gain reads 22.8 dB at
+       that point (pending ``agc_stage:spec:cm_loop_gain``).
    * - 4
      - MQ leaves saturation at fs, 85 C, 1.08 V with resistors high (110 mV of V_SD against
        151 mV of V_dsat), and the loads drop from 449 to 397 uA. HD3 there is -48.1 dBc, and the
@@ -362,9 +372,9 @@ device list (not committed), and the gain and HD3 rows from ``signoff run``.
        the AGC pins at 0.22 V common mode and 1.94 dB at 0.20 V, because the conducting steering
        device has only 14 mV of V_SD at the control ends.
      - low
-     - Not fixed yet. The pin table must state the tolerance, and the gain rows must hold at both
-       of its ends.
-     - Pending as ``review:agc_common_mode``.
+     - The pin table states 0.25 V +- 20 mV. At 0.23 V the same point reads 1.31 dB.
+     - The rows gain_max_agc_cm, gain_range_agc_cm, gain_linearity_agc_cm and cm_shift_agc_cm at
+       all 30 points and both ends of the range in sign-off.
    * - 6
      - Thin headroom in bias devices: MEt in triode at sf, -20 C, 1.08 V (6.6 of 9.4 uA), MST with
        123 mV against 109 mV of V_dsat in mid-sweep there, and MT1 with 127 mV against 136 mV at

@@ -8,6 +8,12 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+# run as a script from the project's root, or imported as measure.NAME by the tests
+if __package__:
+    from .records import MeasureError, read_table
+else:
+    from records import MeasureError, read_table
+
 SWEEP = "gain_sweep.txt"
 SWEEP_COLUMNS = ("vagc", "gain_db", "vocm", "idd")
 BANDWIDTH = "gain_bw.txt"
@@ -16,39 +22,6 @@ BANDWIDTH_COLUMNS = ("frequency", "gain_db")
 BAND_DB = 20.0
 FINE_STEP = 1e-4  # V
 REFERENCE_HZ = 1e6
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path, columns):
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing from {path.parent}")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)
-             if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path.name} is empty")
-
-    number, header = lines[0]
-    if tuple(header) != columns:
-        raise MeasureError(f"{path.name} line {number} has the columns '{' '.join(header)}', "
-                           f"expected '{' '.join(columns)}'")
-    if len(lines) == 1:
-        raise MeasureError(f"{path.name} has a header and no rows")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(columns):
-            raise MeasureError(f"{path.name} line {number} has {len(fields)} values, expected {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} does not parse: '{' '.join(fields)}'") from None
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"{path.name} line {number} holds nan or inf: '{' '.join(fields)}'")
-        rows.append(values)
-    return np.array(rows).T
 
 
 def linearity_db(vagc, gain):
@@ -88,8 +61,8 @@ def bandwidth_mhz(frequency, gain):
 
 
 def figures(folder, steps):
-    vagc, gain, vocm, idd = read_table(folder / SWEEP, SWEEP_COLUMNS)
-    frequency, response = read_table(folder / BANDWIDTH, BANDWIDTH_COLUMNS)
+    vagc, gain, vocm, idd = read_table(folder / SWEEP, SWEEP_COLUMNS)[0]
+    frequency, response = read_table(folder / BANDWIDTH, BANDWIDTH_COLUMNS)[0]
 
     if len(vagc) != steps:
         raise MeasureError(f"{SWEEP} has {len(vagc)} rows for {steps} steps")

@@ -7,6 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+# run as a script from the project's root, or imported as measure.NAME by the tests
+if __package__:
+    from .records import MeasureError, read_table
+else:
+    from records import MeasureError, read_table
+
 # file stem of each end of the control range, and its name in messages
 ENDS = {"max_gain": "maximum gain", "min_gain": "minimum gain"}
 RECORD = "settle_{end}_tran.txt"
@@ -28,39 +34,6 @@ SMALLEST_PEAK = 1e-6  # V
 # dead start
 OPERATING_POINT_VOLTAGE = 10e-3  # V
 OPERATING_POINT_CURRENT = 0.10
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path, columns):
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing from {path.parent}")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)
-             if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path.name} is empty")
-
-    number, header = lines[0]
-    if tuple(header) != columns:
-        raise MeasureError(f"{path.name} line {number} has the columns '{' '.join(header)}', "
-                           f"expected '{' '.join(columns)}'")
-    if len(lines) == 1:
-        raise MeasureError(f"{path.name} has a header and no rows")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(columns):
-            raise MeasureError(f"{path.name} line {number} has {len(fields)} values, expected {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} does not parse: '{' '.join(fields)}'") from None
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"{path.name} line {number} holds nan or inf: '{' '.join(fields)}'")
-        rows.append(values)
-    return np.array(rows).T, [number for number, _ in lines[1:]]
 
 
 def between(time, values, start, stop):
