@@ -232,3 +232,82 @@ def test_bench_deck_reads_a_known_loop(tmp_path):
     assert values["phase_margin_deg"] == pytest.approx(180 - math.degrees(math.atan(math.sqrt(100**2 - 1))), abs=0.5)
     assert values["compensation_pf"] == pytest.approx(10, rel=1e-3)
     assert capacitance["max"][0] == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("fraction", [0.899, 0.901])
+def test_compensation_either_side_of_90_percent(tmp_path, fraction):
+    capacitance = {end: (0.5, fraction * 33e-12, 33e-12) for end in cm_loop.ENDS}
+    write_ends(tmp_path, {end: (two_poles(1000, 1e3, 1e7), flat(1e9), flat(1e-3)) for end in cm_loop.ENDS},
+               capacitance)
+    values, _, _ = cm_loop.figures(tmp_path)
+    assert values["compensation_pct"] == pytest.approx(fraction * 100, abs=1e-9)
+    assert (values["compensation_pct"] >= 90) == (fraction > 0.9)
+
+
+@pytest.mark.parametrize("faster", cm_loop.ENDS)
+def test_fastest_unity_gain_in_either_order(tmp_path, faster):
+    loops = {end: (two_poles(1000, 1e3, 1e9), flat(1e9), flat(1e-3)) for end in cm_loop.ENDS}
+    loops[faster] = (two_poles(1000, 4e3, 1e9), flat(1e9), flat(1e-3))
+    write_ends(tmp_path, loops)
+    values, results, _ = cm_loop.figures(tmp_path)
+    assert values["unity_mhz"] == pytest.approx(results[faster][2] / 1e6)
+    assert values["unity_mhz"] == pytest.approx(4.0, rel=0.02)
+
+
+# the stage itself against a second method
+
+LC_BREAK = """\
+* CM loop of the stage by an L-C break at the sense gate, maximum-gain end
+.include loop_header.spice
+.include loop_stage.spice
+VDD VDD 0 {vdd}
+IREF VDD IREF 20u
+VAP AGCP 0 0
+VAN AGCN 0 0.5
+EIP INP 0 VICM 0 1
+EIN INN 0 VICM 0 1
+CLP OUTP 0 1p
+CLN OUTN 0 1p
+XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM LOOPIN CMSD agc_stage_loop
+* closed at DC, open and driven from VINJ for AC
+LBREAK CMSD LOOPIN 1e9
+CINJ LOOPIN INJ 1
+VINJ INJ 0 dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 1g
+wrdata lc_break v(cmsd) v(loopin)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def stage_folder(tmp_path_factory):
+    from agc_primitives import sizing
+    from agc_primitives.characterise import SPICE_INIT, kit_library
+
+    if not sizing.NETLIST.is_file():
+        subprocess.run(["make", "netlists"], cwd=ROOT, check=True, capture_output=True)
+    folder = tmp_path_factory.mktemp("cm_loop_stage")
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    header = f".lib {kit_library()} tt\n.temp 27\n.param vdd=1.2\n"
+    cm_loop.run(folder, cm_loop.broken_netlist(sizing.NETLIST.read_text()), header)
+    return folder
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
+def test_stage_loop_against_an_lc_break(stage_folder):
+    # The L-C break takes MEa's gate capacitance off CMS, which sits behind 100 kohm of sense
+    # strings. DC is the same, and the unloaded loop crosses unity higher (5.98 against
+    # 4.72 MHz at tt, 27 C, 1.2 V).
+    gain_db, _, unity = cm_loop.margins(*cm_loop.loop_gain(stage_folder, "max"))
+    (stage_folder / "lc.sp").write_text(LC_BREAK)
+    subprocess.run(["ngspice", "-b", "lc.sp"], cwd=stage_folder, capture_output=True, check=True)
+    frequency, (driver, gate) = cm_loop.read_complex(stage_folder / "lc_break", cm_loop.VOLTAGE_COLUMNS)
+    lc_db, _, lc_unity = cm_loop.margins(frequency, -driver / gate)
+    assert 30 < gain_db < 70
+    assert gain_db == pytest.approx(lc_db, abs=0.5)
+    assert unity < lc_unity < 1.3 * unity
