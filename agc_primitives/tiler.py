@@ -40,6 +40,15 @@ def layout_array(record, shapes):
     placed = []
     strips = []
 
+    # Every channel is as deep as the deepest of its side, so that rows holding different
+    # devices still sit at one pitch and a symmetric placement keeps its centroids.
+    row_nets = [[unit_nets[(row_index + 1, column + 1)] for column in range(columns)]
+                for row_index in range(len(record.rows))]
+    below_nets = [sorted({net[t] for net in nets for t in unit.below}) for nets in row_nets]
+    above_nets = [sorted({net[t] for net in nets for t in unit.above}) for nets in row_nets]
+    below_depth = (max(map(len, below_nets)) - 1) * TRACK_PITCH + TRACK
+    above_depth = (max(map(len, above_nets)) - 1) * TRACK_PITCH + TRACK
+
     # rows and their channels, bottom up
     cursor = 0
     for row_index, row in enumerate(record.rows):
@@ -47,16 +56,14 @@ def layout_array(record, shapes):
         if row_index and record.is_mos:
             strips.append(cursor)
             cursor += RING_TAP + 400
-        nets = [unit_nets[(row_index + 1, column + 1)] for column in range(columns)]
-        below = sorted({net[t] for net in nets for t in unit.below})
-        above = sorted({net[t] for net in nets for t in unit.above})
+        nets, below, above = row_nets[row_index], below_nets[row_index], above_nets[row_index]
 
         bottom_tracks = [Track(net, cursor + TRACK // 2 + i * TRACK_PITCH) for i, net in enumerate(below)]
-        cursor = bottom_tracks[-1].y + TRACK // 2 + 400
+        cursor += below_depth + 400
         y0 = cursor + 150
         first = y0 + unit.top + 150 + TRACK // 2
         top_tracks = [Track(net, first + i * TRACK_PITCH) for i, net in enumerate(above)]
-        cursor = top_tracks[-1].y + TRACK // 2 + 400
+        cursor = first - TRACK // 2 + above_depth + 400
         channels.append({track.net: track for track in bottom_tracks})
         channels.append({track.net: track for track in top_tracks})
 

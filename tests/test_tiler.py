@@ -6,6 +6,7 @@ import pytest
 from agc_primitives import tech, tiler
 from agc_primitives.netlister import ports
 from agc_primitives.placement import load_cells, load_record
+from agc_primitives.check import check_gds
 from agc_primitives.units import HEAD_CONTACT
 
 CELLS = load_cells(Path(__file__).parent.parent / "cells")
@@ -72,3 +73,20 @@ def test_one_resistor_body_per_unit_with_the_record_size(record):
         assert body.is_box()
         assert body.bbox().width() == round(record.unit.w * 1000)
         assert body.bbox().height() == round(record.unit.l * 1000)
+
+
+def test_rows_of_different_devices_sit_at_one_pitch(tmp_path):
+    # the middle row holds only B, so its channels carry fewer nets than the outer rows'
+    record = load_record(RECORDS / "good_pair_n_mixed_rows.toml")
+    assert record.rows == ["DABAD", "DBBBD", "DABAD"]
+    layout = tiler.draw(record)
+    gates = (region(layout, "poly") & region(layout, "diff")).merged()
+    rows = sorted({gate.bbox().bottom for gate in gates.each()})
+    assert len(rows) == 3
+    assert rows[1] - rows[0] == rows[2] - rows[1]
+
+    path = tmp_path / f"{record.name}.gds"
+    tiler.write_gds(record, path)
+    result = check_gds(path)
+    assert result.passed, result.problems
+    assert (result.worst.dx, result.worst.dy) == (0, 0)

@@ -84,7 +84,7 @@ MOS units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm
 
 ## Layout
 
-Every MOS unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. A resistor unit is one res_high_po body with a contact head at each end, and its straps run from the heads to the channels above and below. Each track is a met2 line of one net. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. MOS arrays with more than one row get a body tie across the ring between rows, so that no diffusion is further than 15 um from a tap (Magic's latch-up rule LU.3 failed on the large quad without them). Every port is labelled on metal in the top cell.
+Every MOS unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. A resistor unit is one res_high_po body with a contact head at each end, and its straps run from the heads to the channels above and below. Each track is a met2 line of one net. Every channel is as deep as the deepest channel on its side of a row, so rows that hold different devices (`DABAD/DBBBD/DABAD`) still sit at one pitch and keep a symmetric placement's centroids together. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. MOS arrays with more than one row get a body tie across the ring between rows, so that no diffusion is further than 15 um from a tap (Magic's latch-up rule LU.3 failed on the large quad without them). Every port is labelled on metal in the top cell.
 
 Tap rings have no device, and the sign-off's LVS refuses an analog cell whose schematic holds none, so their LVS rows stay pending with a reason starting with `tool:`. Our structure check stands in for them, and the same ring is the body net in the LVS of every other primitive.
 
