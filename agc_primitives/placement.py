@@ -19,8 +19,8 @@ from agc_primitives.devices import (
     SPEC_MIN_W,
 )
 
-KINDS = ("pair", "mirror", "quad", "resistors", "tapring")
-MOS_KINDS = ("pair", "mirror", "quad")
+KINDS = ("pair", "mirror", "quad", "loads", "resistors", "tapring")
+MOS_KINDS = ("pair", "mirror", "quad", "loads")
 DUMMY = "D"
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -315,7 +315,22 @@ def _check_quad(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> No
         reader.refuse(f"a diode-load quad has one source net that is also its well and ring net ({_listing(devices, 's')}, ring {ring_net})")
 
 
-TOPOLOGY = {"pair": _check_pair, "mirror": _check_mirror, "quad": _check_quad}
+def _check_loads(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> None:
+    if unit.polarity != "n":
+        reader.refuse(f"a load pair is built of nfet_01v8_lvt, not {unit.device}")
+    if len(devices) != 2:
+        reader.refuse(f"a load pair has two devices, not {len(devices)}")
+    for label, device in sorted(devices.items()):
+        if device.d != device.g:
+            reader.refuse(f"device {label} of a load pair must be diode-connected (d = g), but d = {device.d} and g = {device.g}")
+    if len({device.d for device in devices.values()}) != 1:
+        reader.refuse(f"a load pair shares one drain and gate net ({_listing(devices, 'd')})")
+    sources = {device.s for device in devices.values()}
+    if len(sources) != 2 or ring_net in sources:
+        reader.refuse(f"a load pair has a source net for each device, apart from the ring net ({_listing(devices, 's')}, ring {ring_net})")
+
+
+TOPOLOGY = {"pair": _check_pair, "mirror": _check_mirror, "quad": _check_quad, "loads": _check_loads}
 
 
 def _listing(devices: dict, pin: str) -> str:

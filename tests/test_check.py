@@ -20,6 +20,7 @@ RECORDS = {
     "triple": CASES / "check" / "triple_n.toml",
     "series": CASES / "records" / "good_resistors_series.toml",
     "parallel": CASES / "records" / "good_resistors_parallel.toml",
+    "loads": CASES / "records" / "good_loads.toml",
 }
 RING_LAYERS = ("tap", "licon", "li", "mcon", "met1")
 
@@ -92,7 +93,7 @@ def centroid_problems(result):
     return [problem for problem in result.problems if problem.startswith("centroids")]
 
 
-@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple", "series", "parallel"])
+@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple", "series", "parallel", "loads"])
 def test_clean_cells_pass(clean, case):
     result = check_gds(clean[case])
 

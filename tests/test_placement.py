@@ -48,6 +48,12 @@ REFUSED = [
     ("bad_quad_not_diode", "device A of a diode-load quad must be diode-connected (d = g), but d = OUTP and g = G"),
     ("bad_quad_three", "a diode-load quad has two devices, not 3"),
     ("bad_quad_well", "a diode-load quad has one source net that is also its well and ring net"),
+    ("bad_loads_pfet", "a load pair is built of nfet_01v8_lvt, not pfet_01v8_lvt"),
+    ("bad_loads_not_diode", "device A of a load pair must be diode-connected (d = g), but d = A and g = G"),
+    ("bad_loads_drains", "a load pair shares one drain and gate net (A.d = A1, B.d = A2)"),
+    ("bad_loads_sources", "a load pair has a source net for each device, apart from the ring net (A.s = OUT, B.s = OUT"),
+    ("bad_loads_ring_source", "a load pair has a source net for each device, apart from the ring net (A.s = VSS, B.s = OUTN"),
+    ("bad_loads_three", "a load pair has two devices, not 3"),
     ("bad_resistor_device", "unknown resistor 'nokit_res'"),
     ("bad_resistor_min_l", "'unit.l' = 0.3 um is below the kit minimum of 0.5 um for res_high_po_0p69"),
     ("bad_resistor_connect", "'device.A.connect' = 'ladder' is neither series nor parallel"),
@@ -176,3 +182,11 @@ def test_mirror_and_quad_parse():
 
     assert mirror.devices["B"] == Device("OUT", "IN", "VSS")
     assert quad.ring == Ring("ntap", "A") and quad.unit.polarity == "p"
+
+
+def test_load_pair_parses():
+    loads = load_record(RECORDS / "good_loads.toml")
+
+    assert loads.kind == "loads" and loads.is_mos and loads.unit.polarity == "n"
+    assert loads.devices == {"A": Device("A", "A", "OUTP"), "B": Device("A", "A", "OUTN")}
+    assert loads.ring == Ring("ptap", "VSS")

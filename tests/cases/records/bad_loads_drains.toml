@@ -1,0 +1,22 @@
+kind = "loads"
+placement = "DABBAD"
+
+[unit]
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.35
+
+[device.A]
+d = "A1"
+g = "A1"
+s = "OUTP"
+[device.B]
+d = "A2"
+g = "A2"
+s = "OUTN"
+[dummy]
+net = "VSS"
+
+[ring]
+kind = "ptap"
+net = "VSS"

@@ -75,6 +75,7 @@ The kinds differ in what the parser demands of the devices:
 | `pair` | two nfet or pfet lvt | one source net |
 | `mirror` | a reference and one or more outputs | one gate net, one source net, exactly one reference with d = g |
 | `quad` | two pfet lvt diode loads | each d = g, one source net, which is also the n-well and ring net |
+| `loads` | two nfet lvt source-follower loads | each d = g on one common net, a source net of its own for each, neither the ring net |
 | `resistors` | res_high_po units, `p`, `n` and `connect = "series"` or `"parallel"` per device | p+ ring |
 | `tapring` | none | a `[ring]` table that also gives the inner box (`width`, `height` in um) |
 
