@@ -19,8 +19,8 @@ from agc_primitives.devices import (
     SPEC_MIN_W,
 )
 
-KINDS = ("pair", "mirror", "quad", "loads", "resistors", "tapring")
-MOS_KINDS = ("pair", "mirror", "quad", "loads")
+KINDS = ("pair", "split", "mirror", "quad", "loads", "resistors", "tapring")
+MOS_KINDS = ("pair", "split", "mirror", "quad", "loads")
 DUMMY = "D"
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -289,6 +289,17 @@ def _check_pair(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> No
         reader.refuse(f"a pair has two devices with one source net ({_listing(devices, 's')})")
 
 
+def _check_split(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> None:
+    if len(devices) != 2:
+        reader.refuse(f"a split pair has two devices, not {len(devices)}")
+    for pin in ("g", "d"):
+        if len({getattr(device, pin) for device in devices.values()}) != 2:
+            reader.refuse(f"a split pair has a gate net and a drain net for each device ({_listing(devices, pin)})")
+    sources = {device.s for device in devices.values()}
+    if len(sources) != 2 or ring_net in sources:
+        reader.refuse(f"a split pair has a source net for each device, apart from the ring net ({_listing(devices, 's')}, ring {ring_net})")
+
+
 def _check_mirror(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> None:
     if len({device.g for device in devices.values()}) != 1:
         reader.refuse(f"a mirror's devices share one gate net ({_listing(devices, 'g')})")
@@ -330,7 +341,7 @@ def _check_loads(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> N
         reader.refuse(f"a load pair has a source net for each device, apart from the ring net ({_listing(devices, 's')}, ring {ring_net})")
 
 
-TOPOLOGY = {"pair": _check_pair, "mirror": _check_mirror, "quad": _check_quad, "loads": _check_loads}
+TOPOLOGY = {"pair": _check_pair, "split": _check_split, "mirror": _check_mirror, "quad": _check_quad, "loads": _check_loads}
 
 
 def _listing(devices: dict, pin: str) -> str:

@@ -21,6 +21,7 @@ RECORDS = {
     "series": CASES / "records" / "good_resistors_series.toml",
     "parallel": CASES / "records" / "good_resistors_parallel.toml",
     "loads": CASES / "records" / "good_loads.toml",
+    "split": CASES / "records" / "good_split.toml",
 }
 RING_LAYERS = ("tap", "licon", "li", "mcon", "met1")
 
@@ -93,7 +94,7 @@ def centroid_problems(result):
     return [problem for problem in result.problems if problem.startswith("centroids")]
 
 
-@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple", "series", "parallel", "loads"])
+@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple", "series", "parallel", "loads", "split"])
 def test_clean_cells_pass(clean, case):
     result = check_gds(clean[case])
 
@@ -107,6 +108,13 @@ def test_clean_pair_figures(clean):
     assert result.rows == [6, 6]
     assert result.dummies == 4
     assert set(result.centroids) == {"GA", "GB"}
+    assert (result.worst.dx, result.worst.dy) == (0, 0)
+
+
+def test_split_pair_is_grouped_by_gate(clean):
+    result = check_gds(clean["split"])
+
+    assert set(result.centroids) == {"INN", "INP"}
     assert (result.worst.dx, result.worst.dy) == (0, 0)
 
 

@@ -54,6 +54,11 @@ REFUSED = [
     ("bad_loads_sources", "a load pair has a source net for each device, apart from the ring net (A.s = OUT, B.s = OUT"),
     ("bad_loads_ring_source", "a load pair has a source net for each device, apart from the ring net (A.s = VSS, B.s = OUTN"),
     ("bad_loads_three", "a load pair has two devices, not 3"),
+    ("bad_split_three", "a split pair has two devices, not 3"),
+    ("bad_split_gates", "a split pair has a gate net and a drain net for each device (A.g = IN, B.g = IN)"),
+    ("bad_split_drains", "a split pair has a gate net and a drain net for each device (A.d = OUT, B.d = OUT)"),
+    ("bad_split_sources", "a split pair has a source net for each device, apart from the ring net (A.s = S, B.s = S"),
+    ("bad_split_ring_source", "a split pair has a source net for each device, apart from the ring net (A.s = VSS, B.s = S2"),
     ("bad_resistor_device", "unknown resistor 'nokit_res'"),
     ("bad_resistor_min_l", "'unit.l' = 0.3 um is below the kit minimum of 0.5 um for res_high_po_0p69"),
     ("bad_resistor_connect", "'device.A.connect' = 'ladder' is neither series nor parallel"),
@@ -190,3 +195,11 @@ def test_load_pair_parses():
     assert loads.kind == "loads" and loads.is_mos and loads.unit.polarity == "n"
     assert loads.devices == {"A": Device("A", "A", "OUTP"), "B": Device("A", "A", "OUTN")}
     assert loads.ring == Ring("ptap", "VSS")
+
+
+def test_split_pair_parses():
+    split = load_record(RECORDS / "good_split.toml")
+
+    assert split.kind == "split" and split.is_mos and split.unit.polarity == "n"
+    assert split.devices == {"A": Device("OUTN", "INP", "S1"), "B": Device("OUTP", "INN", "S2")}
+    assert split.ring == Ring("ptap", "VSS")

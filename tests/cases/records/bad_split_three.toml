@@ -1,0 +1,26 @@
+kind = "split"
+placement = "DABCBAD"
+
+[unit]
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.35
+
+[device.A]
+d = "OUTN"
+g = "INP"
+s = "S1"
+[device.B]
+d = "OUTP"
+g = "INN"
+s = "S2"
+[device.C]
+d = "X"
+g = "INC"
+s = "S3"
+[dummy]
+net = "VSS"
+
+[ring]
+kind = "ptap"
+net = "VSS"
