@@ -224,7 +224,8 @@ that came out of it went to a fourth review.
        primitive must become an NMOS pair with a common drain and gate.
      - The fault entries ``diode_quarter_width`` and ``diode_quarter_width_cm_shift`` (a listed
        miss) in sign-off. The load pair is now a primitive kind (``loads``), with the ring, dummy
-       and centroid faults planted on it in sign-off; the stage's layout does not use it yet.
+       and centroid faults planted on it in sign-off, and ``loads_n_4x22`` holds the stage's loads;
+       the stage's layout does not use it yet.
    * - 5
      - The CM loop's DC gain at minimum gain and 1.08 V was 23.3 dB at fs, -20 C and 18.9 dB at
        fs, 85 C, below the 30 dB the plan asks for, because node A sat at 0.985 V and MQ had
