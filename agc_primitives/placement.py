@@ -19,8 +19,8 @@ from agc_primitives.devices import (
     SPEC_MIN_W,
 )
 
-KINDS = ("pair", "split", "mirror", "quad", "loads", "resistors", "tapring")
-MOS_KINDS = ("pair", "split", "mirror", "quad", "loads")
+KINDS = ("pair", "split", "mirror", "quad", "loads", "single", "resistors", "tapring")
+MOS_KINDS = ("pair", "split", "mirror", "quad", "loads", "single")
 DUMMY = "D"
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -341,7 +341,12 @@ def _check_loads(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> N
         reader.refuse(f"a load pair has a source net for each device, apart from the ring net ({_listing(devices, 's')}, ring {ring_net})")
 
 
-TOPOLOGY = {"pair": _check_pair, "split": _check_split, "mirror": _check_mirror, "quad": _check_quad, "loads": _check_loads}
+def _check_single(reader: _Reader, devices: dict, unit: Unit, ring_net: str) -> None:
+    if len(devices) != 1:
+        reader.refuse(f"a single-device record has one device, not {len(devices)}")
+
+
+TOPOLOGY = {"pair": _check_pair, "split": _check_split, "mirror": _check_mirror, "quad": _check_quad, "loads": _check_loads, "single": _check_single}
 
 
 def _listing(devices: dict, pin: str) -> str:

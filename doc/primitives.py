@@ -57,7 +57,8 @@ def resistor_chains(resistors=None):
         groups.setdefault(name.rsplit("_", 1)[0], []).append((plus, minus, model, length))
     chains = {}
     for name, units in groups.items():
-        parallel = len({(plus, minus) for plus, minus, _, _ in units}) == 1
+        # one unit is a chain of one, whichever way the record connects it
+        parallel = len(units) > 1 and len({(plus, minus) for plus, minus, _, _ in units}) == 1
         ends = frozenset((units[0][0], units[-1][1]))
         chains[name] = (units[0][2], ends, "parallel" if parallel else "series", len(units),
                         {length for *_, length in units})
@@ -70,7 +71,8 @@ def stage_match(record, label, transistors=None, resistors=None):
     count = sum(row.count(label) for row in record.rows)
     if record.is_resistor:
         model = record.unit.device.removeprefix("res_high_po_")
-        wanted = (model, frozenset((device.p, device.n)), device.connect, count, {record.unit.l})
+        connect = device.connect if count > 1 else "series"
+        wanted = (model, frozenset((device.p, device.n)), connect, count, {record.unit.l})
         return next((name for name, chain in resistor_chains(resistors).items() if chain == wanted), None)
     polarity = record.unit.polarity
     for name, kind, d, g, s, _, width, length in transistors if transistors is not None else stage.TRANSISTORS:

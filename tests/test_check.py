@@ -22,6 +22,7 @@ RECORDS = {
     "parallel": CASES / "records" / "good_resistors_parallel.toml",
     "loads": CASES / "records" / "good_loads.toml",
     "split": CASES / "records" / "good_split.toml",
+    "single": CASES / "records" / "good_single.toml",
 }
 RING_LAYERS = ("tap", "licon", "li", "mcon", "met1")
 
@@ -94,7 +95,7 @@ def centroid_problems(result):
     return [problem for problem in result.problems if problem.startswith("centroids")]
 
 
-@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple", "series", "parallel", "loads", "split"])
+@pytest.mark.parametrize("case", ["nmos", "pmos", "tapring", "triple", "series", "parallel", "loads", "split", "single"])
 def test_clean_cells_pass(clean, case):
     result = check_gds(clean[case])
 

@@ -35,8 +35,8 @@ def test_device_sizes_add_up_units():
 STAGE_RECORDS = [
     "agc_pair", "agc_tails", "agc_bias", "agc_steer_bias", "agc_steer", "agc_steer_nd", "agc_steer_nq",
     "agc_direct", "agc_mq", "agc_sinks", "agc_error", "agc_error_load", "agc_rl", "agc_rs", "loads_n_4x22",
+    "agc_mrm", "agc_mcc", "agc_re", "agc_rz", "agc_rx", "agc_ro",
 ]
-UNMATCHED = {"MRM", "MCC", "RE", "RZ", "RX", "RO"}
 
 
 def stage_record(name):
@@ -48,14 +48,14 @@ def test_stage_record_matches_the_schematic(name):
     assert primitives_doc.stage_devices(stage_record(name))
 
 
-def test_every_matched_group_of_the_stage_has_a_record():
+def test_every_device_of_the_stage_has_a_record():
     held = set()
     for name in STAGE_RECORDS:
         held.update(primitives_doc.stage_devices(stage_record(name)).split(", "))
     transistors = {entry[0] for entry in primitives_doc.stage.TRANSISTORS}
     chains = set(primitives_doc.resistor_chains())
 
-    assert (transistors | chains) - held == UNMATCHED
+    assert transistors | chains == held
 
 
 def test_stage_devices_in_record_order():
@@ -119,6 +119,7 @@ def test_parallel_chain_is_not_a_series_one():
 
     assert chains["RE"][2] == "parallel" and chains["RE"][3] == 2
     assert chains["RL1"][2] == "series" and chains["RL1"][3] == 4
+    assert chains["RZ"][2] == "series" and chains["RZ"][3] == 1
 
 
 def test_empty_schematic_matches_nothing():

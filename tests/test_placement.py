@@ -55,6 +55,7 @@ REFUSED = [
     ("bad_loads_ring_source", "a load pair has a source net for each device, apart from the ring net (A.s = VSS, B.s = OUTN"),
     ("bad_loads_three", "a load pair has two devices, not 3"),
     ("bad_split_three", "a split pair has two devices, not 3"),
+    ("bad_single_two", "a single-device record has one device, not 2"),
     ("bad_split_gates", "a split pair has a gate net and a drain net for each device (A.g = IN, B.g = IN)"),
     ("bad_split_drains", "a split pair has a gate net and a drain net for each device (A.d = OUT, B.d = OUT)"),
     ("bad_split_sources", "a split pair has a source net for each device, apart from the ring net (A.s = S, B.s = S"),
@@ -195,6 +196,13 @@ def test_load_pair_parses():
     assert loads.kind == "loads" and loads.is_mos and loads.unit.polarity == "n"
     assert loads.devices == {"A": Device("A", "A", "OUTP"), "B": Device("A", "A", "OUTN")}
     assert loads.ring == Ring("ptap", "VSS")
+
+
+def test_single_device_parses():
+    single = load_record(RECORDS / "good_single.toml")
+
+    assert single.kind == "single" and single.is_mos
+    assert single.devices == {"A": Device("VICM", "VICM", "SREP")}
 
 
 def test_split_pair_parses():

@@ -1,0 +1,22 @@
+kind = "single"
+placement = "DABD"
+
+[unit]
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.5
+
+[device.A]
+d = "VICM"
+g = "VICM"
+s = "SREP"
+[device.B]
+d = "X"
+g = "VICM"
+s = "SREP"
+[dummy]
+net = "VSS"
+
+[ring]
+kind = "ptap"
+net = "VSS"

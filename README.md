@@ -77,12 +77,13 @@ The kinds differ in what the parser demands of the devices:
 | `quad` | two pfet lvt diode loads | each d = g, one source net, which is also the n-well and ring net |
 | `loads` | two nfet lvt source-follower loads | each d = g on one common net, a source net of its own for each, neither the ring net |
 | `split` | a pair with split tails, two nfet or pfet lvt | a gate, a drain and a source net of its own for each device, neither source on the ring net |
+| `single` | one nfet or pfet lvt that matches nothing, in units with end dummies | one device |
 | `resistors` | res_high_po units, `p`, `n` and `connect = "series"` or `"parallel"` per device | p+ ring |
 | `tapring` | none | a `[ring]` table that also gives the inner box (`width`, `height` in um) |
 
 A resistor record names the model (`res_high_po_0p35` or `res_high_po_0p69`) and the body length `l` instead of W and L. A series device runs through its units in placement order, bottom row first, and every second unit is turned over so that neighbours in a row meet in the same channel.
 
-MOS units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm grid. A bad record is refused with one line that names the file, the row and the column, and nothing is written. The sizes of every primitive are in `doc/primitives.rst`, which `python3 doc/primitives.py` writes from the records. Each matched group of the stage has a record of its own (the `agc_` cells, with `loads_n_4x22` for the loads) at the nets and sizes of the stage's schematic, and the table names the schematic devices a record holds only where every one of its devices agrees with the schematic in nets, model and total size.
+MOS units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm grid. A bad record is refused with one line that names the file, the row and the column, and nothing is written. The sizes of every primitive are in `doc/primitives.rst`, which `python3 doc/primitives.py` writes from the records. Every device of the stage's schematic is held by a record (the `agc_` cells, with `loads_n_4x22` for the loads) at its nets and sizes, and the table names the schematic devices a record holds only where every one of its devices agrees with the schematic in nets, model and total size.
 
 ## Layout
 
