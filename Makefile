@@ -12,14 +12,20 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BUILD_TOOLS := xschem ngspice magic netgen signoff
 TEST_TOOLS := xschem ngspice
 
-.PHONY: all views layouts netlists check signoff test clean tools test-tools
+.PHONY: all views layouts netlists stage check signoff test clean tools test-tools
 
 all: tools views check signoff
 
-views: layouts netlists
+views: layouts netlists stage
 
 layouts: | $(INSTALLED)
 	$(PYTHON) -m agc_primitives.build
+
+# the stage from the primitives, and its extracted netlist with the parallel units folded
+stage: layouts netlists
+	$(PYTHON) layouts/agc_stage.py
+	signoff extract $(CONFIG) agc_stage -D folded= --to build/stage
+	$(PYTHON) -m agc_primitives.extracted build/stage/agc_stage.spice build/stage/agc_stage_folded.spice
 
 # xschem needs ~/.xschem, and runs started together can fail, so one at a time
 netlists:

@@ -29,6 +29,10 @@ LAYERS = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "prbndry": (235, 4),
 }
 
@@ -41,6 +45,8 @@ VIA1 = 150
 VIA1_SPACE = 170
 VIA2 = 200
 VIA2_SPACE = 200
+VIA3 = 200
+VIA3_SPACE = 200
 
 # enclosures
 DIFF_LICON = 60
@@ -57,6 +63,8 @@ MET2_VIA1_END = 85
 MET2_VIA2 = 50
 MET2_VIA2_END = 85
 MET3_VIA2 = 65
+MET3_VIA3 = 60
+MET4_VIA3 = 65
 IMPLANT_DIFF = 125
 NWELL_DIFF = 180
 LVTN_GATE = 180
@@ -69,6 +77,7 @@ DIFF_SPACE = 270
 MET1_SPACE = 140
 MET2_SPACE = 140
 MET3_SPACE = 300
+MET4_SPACE = 300
 LI_SPACE = 170
 LI_WIDTH = 170
 NWELL_WIDTH = 840

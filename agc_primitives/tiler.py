@@ -26,6 +26,15 @@ class Track:
     y: int
 
 
+@dataclass
+class Geometry:
+    """Where a drawn array's met2 tracks end, for the level above to reach them."""
+
+    outer: tuple
+    ring_net: str
+    tracks: dict
+
+
 def unit_of(record):
     if record.is_resistor:
         return ResistorUnit(nm(record.unit.w), nm(record.unit.l))
@@ -125,6 +134,7 @@ def layout_array(record, shapes):
 
     # tracks, the ring net's reaching across the ring
     ring_via_x = (outer[0] + 205, outer[2] - 205)
+    ends = {}
     for net, tracks in spread.items():
         for track in tracks:
             if net == ring_net:
@@ -135,6 +145,7 @@ def layout_array(record, shapes):
             else:
                 left, right = track_left, track_right
             shapes.add("met2", left, track.y - TRACK // 2, right, track.y + TRACK // 2)
+            ends.setdefault(net, []).append((track.y, right))
 
     # port labels
     for net in ports(record):
@@ -147,6 +158,7 @@ def layout_array(record, shapes):
         else:
             track = spread[net][0]
             pin_label(shapes, "met2", net, track_right - 300, track.y)
+    return Geometry(tuple(outer), ring_net, ends)
 
 
 def pin_label(shapes, metal, net, x, y):
@@ -188,6 +200,11 @@ def draw(record):
         layer = layout.layer(*tech.LAYERS[name])
         top.shapes(layer).insert(db.Text(text, db.Trans(x, y)))
     return layout
+
+
+def geometry(record):
+    """Track ends of an array record, in the cell's own nm."""
+    return layout_array(record, Shapes())
 
 
 def write_gds(record, path):

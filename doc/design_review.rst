@@ -56,9 +56,9 @@ First review
      - No row sees an unstable or wrongly started CM loop.
      - high
      - Locked rows startup_settle and cm_loop_overshoot.
-     - The settle bench in sign-off at all 30 points on the schematic (start-up and CM step at
-       both ends of V_AGC), and the CM loop bench's rows cm_loop_gain and cm_loop_phase_margin.
-       Pending only for the layout.
+     - The settle bench in sign-off at all 30 points on the extracted netlist (start-up and CM
+       step at both ends of V_AGC), and the CM loop bench's rows cm_loop_gain and
+       cm_loop_phase_margin.
    * - 6
      - The sign-off run does not fit in 60 minutes on two cores.
      - high
@@ -203,8 +203,8 @@ that came out of it went to a fourth review.
      - high
      - Fixed by the HD3 rework (``doc/agc_stage.rst``): the loads now carry all of MQ's current,
        384 uA or more at the 30 points.
-     - The hd3 bench in sign-off at all 30 points on the schematic (worst -46.2 dBc).
-       Pending only for the layout.
+     - The hd3 bench in sign-off at all 30 points on the extracted netlist (worst -47.3 dBc;
+       -46.2 dBc on the schematic).
    * - 3
      - At fs, 85 C the conducting steering device had only 26 mV of V_SD, so the other kept 1/60
        of the tail and the loads loaded each output with about 3.7 kohm: maximum gain 14.7 dB,
@@ -224,15 +224,15 @@ that came out of it went to a fourth review.
        primitive must become an NMOS pair with a common drain and gate.
      - The fault entries ``diode_quarter_width`` and ``diode_quarter_width_cm_shift`` (a listed
        miss) in sign-off. The load pair is now a primitive kind (``loads``), with the ring, dummy
-       and centroid faults planted on it in sign-off, and ``loads_n_4x22`` holds the stage's loads;
-       the stage's layout does not use it yet.
+       and centroid faults planted on it in sign-off, and ``loads_n_4x22`` holds the stage's loads
+       in its layout. The fault now cuts that record and the schematic alike.
    * - 5
      - The CM loop's DC gain at minimum gain and 1.08 V was 23.3 dB at fs, -20 C and 18.9 dB at
        fs, 85 C, below the 30 dB the plan asks for, because node A sat at 0.985 V and MQ had
        0.094 V of V_SD.
      - medium
      - The loop was rebuilt (fault 1). On the present loop the same point is still the worst.
-     - The row cm_loop_gain of the CM loop bench at all 30 points: 22.8 dB at fs, 85 C, 1.08 V,
+     - The row cm_loop_gain of the CM loop bench at all 30 points: 22.3 dB at fs, 85 C, 1.08 V,
        a miss pending as ``agc_stage:spec:cm_loop_gain``.
    * - 6
      - The error amplifier's tail had 23 to 44 mV across it at ss and sf, -20 C, 1.08 V and gave
@@ -275,14 +275,15 @@ points.
        and needs its own review. Fixed by the HD3 rework, which went to the fifth review: the sinks
        take the excess of the steered current, so the loads get all of MQ's current, and MQ at
        L = 2 um keeps its ratio with 0.13 V across it.
-     - The hd3 bench in sign-off at all 30 points on the schematic (worst -46.2 dBc).
+     - The hd3 bench in sign-off at all 30 points on the extracted netlist (worst -47.3 dBc;
+       -46.2 dBc on the schematic).
    * - 2
      - The CM loop's DC gain is below 30 dB: 8.2 dB at fs, 85 C, 1.08 V at minimum gain, 26.0 to
        27.0 dB at three other points; MEb leaves saturation and MQ is near triode.
      - high
      - MX widened to 16/1 (the reviewer measured 28.4 dB at the worst point with it). The HD3
        rework removed MX; the fifth review measured 17 to 53 dB of DC loop gain on the new loop.
-     - The row cm_loop_gain at all 30 points (worst 22.8 dB at fs, 85 C, 1.08 V, minimum gain),
+     - The row cm_loop_gain at all 30 points (worst 22.3 dB at fs, 85 C, 1.08 V, minimum gain),
        pending as ``agc_stage:spec:cm_loop_gain``.
    * - 3
      - Phase margin 28.1 degrees (gain margin 5.8 dB) at ff, -20 C, 1.08 V with 1 pF per output;
@@ -359,7 +360,7 @@ device list (not committed), and the gain and HD3 rows from ``signoff run``.
      - medium
      - The sinks widened from 200/2 to 300/2, which lowers CMO. The same point without mismatch
        then read 19.2 mV. The mismatch case was not run again.
-     - Pending under ``crossings:*``. With typical resistors the row cm_loop_gain reads 22.8 dB at
+     - Pending under ``crossings:*``. With typical resistors the row cm_loop_gain reads 22.3 dB at
        that point (pending ``agc_stage:spec:cm_loop_gain``).
    * - 4
      - MQ leaves saturation at fs, 85 C, 1.08 V with resistors high (110 mV of V_SD against

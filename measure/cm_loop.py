@@ -63,12 +63,13 @@ def broken_netlist(text, cell=CELL):
     body, gates, copies = [], 0, []
     for line in lines[start[0] + 1:end]:
         fields = line.split()
-        if is_mos(fields) and fields[2] == SENSE:
+        # Magic writes inner nets in lower case
+        if is_mos(fields) and fields[2].upper() == SENSE:
             fields[2] = BREAK
             gates += 1
             line = " ".join(fields)
-        if is_mos(fields) and fields[2] == COMPENSATION:
-            others = {fields[1], fields[3], fields[4]}
+        if is_mos(fields) and fields[2].upper() == COMPENSATION:
+            others = {fields[1].upper(), fields[3].upper(), fields[4].upper()}
             if others != {"VSS"}:
                 raise MeasureError(f"{fields[0]} has its gate on {COMPENSATION} and its other terminals on "
                                    f"{' '.join(sorted(others))}, expected VSS")

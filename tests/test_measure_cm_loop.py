@@ -202,6 +202,15 @@ def test_break_moves_only_the_sense_gate():
     assert ".subckt compensation G VSS\nXMCC_0 VSS G VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=55 nf=1\n.ends" in text
 
 
+def test_break_reads_the_lower_case_nets_of_an_extracted_netlist():
+    # Magic writes inner nets in lower case, and ngspice reads names in any case
+    extracted = STAGE.replace("EA CMS ET", "ea cms et").replace("VSS CC VSS", "VSS cc VSS")
+    text = cm_loop.broken_netlist(extracted)
+
+    assert "XMEa ea LOOPIN et VDD" in text
+    assert ".subckt compensation G VSS\nXMCC_0 VSS G VSS VSS" in text
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("EA CMS ET", "EA CMX ET"), "no device"),
     (lambda text: text.replace("VSS CC VSS VSS", "VSS CX VSS VSS"), "no device"),
@@ -216,8 +225,8 @@ def test_break_refuses_a_stage_it_cannot_break(edit, message):
 
 # the bench's own deck on a loop with a known gain
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
 def test_bench_deck_reads_a_known_loop(tmp_path):
+    assert shutil.which("ngspice"), "ngspice not on PATH"
     # tests/cases/known_loop.spice: G = 200 with a pole at 10 kHz behind 10 kohm, 10 kohm on the gate
     # side, so T = 100 / (1 + j f / 10 kHz), and a 10 pF capacitor in place of the compensation devices
     stage = (CASES / "known_loop.spice").read_text()
@@ -298,7 +307,6 @@ def stage_folder(tmp_path_factory):
     return folder
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
 def test_stage_loop_against_an_lc_break(stage_folder):
     # The L-C break takes MEa's gate capacitance off CMS, which sits behind 100 kohm of sense
     # strings. DC is the same, and the unloaded loop crosses unity higher (5.98 against

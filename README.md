@@ -1,10 +1,10 @@
 # dae_agc_primitives
 
-A Python library (`agc_primitives`) that compiles matched SKY130 layout primitives from placement strings, and the blocks of a receiver IF strip built from them. The first block will be a forward-AGC IF stage, a MOS port of the circuit in "Design of an IF Amplifier with Low Noise and Wide AGC Range" (section IV.2).
+A Python library (`agc_primitives`) that compiles matched SKY130 layout primitives from placement strings, and the blocks of a receiver IF strip built from them. The first block is a forward-AGC IF stage, a MOS port of the circuit in "Design of an IF Amplifier with Low Noise and Wide AGC Range" (section IV.2).
 
 Each primitive is one placement record under `cells/`. The tiler draws it into GDS with klayout.db and the netlister writes its SPICE subcircuit, both from the same record, so LVS between the two checks the tiler against the netlister. Our own structure check then reads the written GDS and refuses a cell whose guard ring is open or missing, whose rows do not end in dummies, or whose matched devices do not share a centroid within one grid step (5 nm).
 
-The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by five benches: gain (`benches/gain.sp`, with its post script `measure/gain.py`), HD3 (`benches/hd3.sp`, with `measure/hd3.py`), noise (`benches/noise.sp`), settle (`benches/settle.sp`, with `measure/settle.py`) and the CM loop (`benches/cm_loop.sp`, which `measure/cm_loop.py` runs on a copy of the netlist with the loop broken). Its layout comes later. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
+The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by five benches: gain (`benches/gain.sp`, with its post script `measure/gain.py`), HD3 (`benches/hd3.sp`, with `measure/hd3.py`), noise (`benches/noise.sp`), settle (`benches/settle.sp`, with `measure/settle.py`) and the CM loop (`benches/cm_loop.sp`, which `measure/cm_loop.py` runs on a copy of the netlist with the loop broken). Its layout is drawn from the primitives by `layouts/agc_stage.py` (klayout.db) into `build/stage/agc_stage.gds`, and sign-off runs every bench on the extracted netlist. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
 
 The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 -m agc_primitives.sizing`). The tables, `agc_primitives/data/device_table.csv` (currents and conductances) and `agc_primitives/data/device_noise.csv` (drain noise at 10 MHz, for the noise budget), are written by `python3 -m agc_primitives.characterise` with ngspice and are committed; their tests compare them with a fresh ngspice run.
 
@@ -26,7 +26,7 @@ Both commands expect Python 3.11 or newer as `python3`, with its `venv` module, 
 
 | Tool | Used for | `make` | `make test` |
 |---|---|---|---|
-| `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction, the specification's benches and the faults | yes | no |
+| `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction (also `signoff extract`, which `make views` runs for the stage), the specification's benches and the faults | yes | no |
 | Magic | DRC and extraction inside the sign-off | yes | no |
 | netgen | LVS inside the sign-off | yes | no |
 | xschem | netlisting the schematics | yes | yes |
@@ -89,19 +89,22 @@ MOS units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm
 
 Every MOS unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. A resistor unit is one res_high_po body with a contact head at each end, and its straps run from the heads to the channels above and below. Each track is a met2 line of one net. Every channel is as deep as the deepest channel on its side of a row, so rows that hold different devices (`DABAD/DBBBD/DABAD`) still sit at one pitch and keep a symmetric placement's centroids together. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. MOS arrays with more than one row get a body tie across the ring between rows, so that no diffusion is further than 15 um from a tap (Magic's latch-up rule LU.3 failed on the large quad without them). Every port is labelled on metal in the top cell.
 
+The stage's layout places the primitive cells in two rows with one met4 bus for each net between them. Each cell's met2 tracks are carried out past its ring to a met3 line of the same net at the cell's right, which lands on the net's bus, and the ports are labelled on their buses. `make views` then has `signoff extract` write Magic's netlist of the stage (`build/stage/agc_stage.spice`) and folds its parallel units into one instance each with `m` (`python3 -m agc_primitives.extracted`), which sign-off simulates in place of the 908 single units. `python3 doc/stage_picture.py` writes the picture in `doc/agc_stage_layout.png` from the built GDS.
+
 Tap rings have no device, and the sign-off's LVS refuses an analog cell whose schematic holds none, so their LVS rows stay pending with a reason starting with `tool:`. Our structure check stands in for them, and the same ring is the body net in the LVS of every other primitive.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `agc_primitives/` | placement records and their parser, device table, layers and rules, units, tiler, netlister, structure check, build command |
+| `agc_primitives/` | placement records and their parser, device table, layers and rules, units, tiler, netlister, structure check, build command, the folding of extracted netlists |
 | `cells/` | placement records, one per primitive size |
 | `schematics/` | xschem schematics and the scripts that write them |
+| `layouts/` | the stage's floorplan and routes, drawn from the primitive records |
 | `benches/` | ngspice decks for sign-off |
 | `measure/` | post scripts that sign-off runs after each bench run, and the CM loop bench's command; they share the table reader `measure/records.py` and import nothing else of ours |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the primitive size table and its generator |
+| `doc/` | the design notes, the primitive size table and the stage's picture, with their generators |
 | `studies/` | short calculations that the design notes cite |
 | `tests/` | pytest, with `cases/` for our own inputs and `faults/` for the planted test bugs |
 | `build/` | everything generated, never committed |
