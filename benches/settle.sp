@@ -1,6 +1,6 @@
 * agc_stage settle bench: start-up from a 1 us supply ramp, then a 10 uA common-mode step into both outputs, at both ends of V_AGC
 .param vdd=1.2 agc_cm=0.25 agc_span=0.5
-.param ramp=1u step_at=17u stop=20u edge=1n tick=10n step_current=10u
+.param ramp=1u step_at=17u stop=25u edge=1n tick=10n step_current=10u
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 .csparam stop={stop}

@@ -166,7 +166,9 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - The crossing runs include the kit's high and low resistor models at the slow and fast
        transistor corners for gain, noise and HD3, and a miss there is kept as a row.
      - ``studies/noise_budget.py`` (9.8 and 11.0 nV/rtHz; it gives the plan's 6.3 nV/rtHz at the
-       plan's point). The crossing runs are not built yet. Pending under ``crossings:*``.
+       plan's point). The crossing runs of every bench on the extracted netlist, 40 points
+       (``doc/agc_stage.rst``, Crossings): noise at most 9.75 nV/rtHz (ff, resistors high,
+       85 C, 1.32 V). The misses there are pending under ``crossings:``.
 
 Third review
 ------------
@@ -340,8 +342,8 @@ device list (not committed), and the gain and HD3 rows from ``signoff run``.
        output-referred term. The overload 2 R_e I_q is still 147 mV against the 100 mV peak input,
        and HD3 improved (-46.2 against -45.3 dBc at ss, -20 C, 1.08 V). Runs afterwards read
        9.67 nV/rtHz at ff, 85 C, 1.32 V with resistors high.
-     - The noise bench in sign-off at all 30 points with typical resistors (worst 9.05 nV/rtHz).
-       The resistor crossings stand under ``crossings:*``.
+     - The noise bench in sign-off at all 30 points with typical resistors (worst 9.13 nV/rtHz
+       after extraction), and the crossing runs (at most 9.75 nV/rtHz with resistors high).
    * - 2
      - The sinks cannot source. At maximum gain each carries only I_MP + I_RL - I_q, 17.5 uA at sf,
        -20 C, 1.08 V with resistors high, and mismatch spreads it by about 11 uA. In 5 of 40
@@ -360,8 +362,9 @@ device list (not committed), and the gain and HD3 rows from ``signoff run``.
      - medium
      - The sinks widened from 200/2 to 300/2, which lowers CMO. The same point without mismatch
        then read 19.2 mV. The mismatch case was not run again.
-     - Pending under ``crossings:*``. With typical resistors the row cm_loop_gain reads 22.3 dB at
-       that point (pending ``agc_stage:spec:cm_loop_gain``).
+     - The crossing runs: CM shift 20.4 mV at fs, 85 C, 1.08 V with resistors low, met; the CM
+       loop gain there is 19.1 dB, pending as ``crossings:cm_loop_gain``. The mismatch case was
+       not run.
    * - 4
      - MQ leaves saturation at fs, 85 C, 1.08 V with resistors high (110 mV of V_SD against
        151 mV of V_dsat), and the loads drop from 449 to 397 uA. HD3 there is -48.1 dBc, and the
@@ -369,7 +372,7 @@ device list (not committed), and the gain and HD3 rows from ``signoff run``.
      - low
      - Not fixed; no row fails. VOCM rises about 45 mV with the resistor models high, which takes
        back what the shorter RO gave.
-     - Pending under ``crossings:*``.
+     - The crossing runs: HD3 at most -44.0 dBc (fs, resistors high, -20 C, 1.08 V).
    * - 5
      - The AGC common mode has no tolerance. At fs, 85 C, 1.08 V the linearity reads 1.50 dB with
        the AGC pins at 0.22 V common mode and 1.94 dB at 0.20 V, because the conducting steering

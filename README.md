@@ -4,7 +4,7 @@ A Python library (`agc_primitives`) that compiles matched SKY130 layout primitiv
 
 Each primitive is one placement record under `cells/`. The tiler draws it into GDS with klayout.db and the netlister writes its SPICE subcircuit, both from the same record, so LVS between the two checks the tiler against the netlister. Our own structure check then reads the written GDS and refuses a cell whose guard ring is open or missing, whose rows do not end in dummies, or whose matched devices do not share a centroid within one grid step (5 nm).
 
-The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured on it by five benches: gain (`benches/gain.sp`, with its post script `measure/gain.py`), HD3 (`benches/hd3.sp`, with `measure/hd3.py`), noise (`benches/noise.sp`), settle (`benches/settle.sp`, with `measure/settle.py`) and the CM loop (`benches/cm_loop.sp`, which `measure/cm_loop.py` runs on a copy of the netlist with the loop broken). Its layout is drawn from the primitives by `layouts/agc_stage.py` (klayout.db) into `build/stage/agc_stage.gds`, and sign-off runs every bench on the extracted netlist. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
+The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`) and measured by six benches: gain (`benches/gain.sp`, with its post script `measure/gain.py`), HD3 (`benches/hd3.sp`, with `measure/hd3.py`), noise (`benches/noise.sp`), offset under mismatch (`benches/offset.sp`), settle (`benches/settle.sp`, with `measure/settle.py`) and the CM loop (`benches/cm_loop.sp`, which `measure/cm_loop.py` runs on a copy of the netlist with the loop broken). Its layout is drawn from the primitives by `layouts/agc_stage.py` (klayout.db) into `build/stage/agc_stage.gds`, and sign-off runs every bench on the extracted netlist. The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
 
 The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 -m agc_primitives.sizing`). The tables, `agc_primitives/data/device_table.csv` (currents and conductances) and `agc_primitives/data/device_noise.csv` (drain noise at 10 MHz, for the noise budget), are written by `python3 -m agc_primitives.characterise` with ngspice and are committed; their tests compare them with a fresh ngspice run.
 
@@ -105,6 +105,6 @@ Tap rings have no device, and the sign-off's LVS refuses an analog cell whose sc
 | `measure/` | post scripts that sign-off runs after each bench run, and the CM loop bench's command; they share the table reader `measure/records.py` and import nothing else of ours |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design notes, the primitive size table and the stage's picture, with their generators |
-| `studies/` | short calculations that the design notes cite |
+| `studies/` | short calculations that the design notes cite, and the configuration of the crossing runs |
 | `tests/` | pytest, with `cases/` for our own inputs and `faults/` for the planted test bugs |
 | `build/` | everything generated, never committed |
