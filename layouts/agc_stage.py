@@ -16,8 +16,8 @@ from agc_primitives.placement import load_record  # noqa: E402
 NAME = "agc_stage"
 PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "AGCP", "AGCN", "IREF", "VICM", "VOCM"]
 
-# Two rows with the nets' met4 buses between them. The signal pair, its loads and the tails sit
-# in the middle of the lower row, with the output nets' other devices on either side.
+# Two rows with the nets' met4 buses between them. The signal pair, RE, the loads and the tails sit
+# side by side in the lower row, between the sinks and load resistors and the sense resistors.
 LOWER = ["agc_mcc", "agc_rz", "agc_error_load", "agc_error", "agc_sinks", "agc_rl",
          "agc_pair", "agc_re", "loads_n_4x22", "agc_tails", "agc_rs"]
 UPPER = ["agc_bias", "agc_mrm", "agc_rx", "agc_ro", "agc_direct", "agc_mq", "agc_steer",
@@ -60,7 +60,7 @@ class Placed:
         self.drawn = tiler.draw(record)
         self.box = self.drawn.top_cell().bbox()
         self.upper = upper
-        self.nets = [net for net in ports(record)]
+        self.nets = list(ports(record))
         self.move(x, y)
 
     def move(self, x, y):
