@@ -181,11 +181,17 @@ def layout_tapring(record, shapes):
 
 
 def draw(record):
+    return draw_with_geometry(record)[0]
+
+
+def draw_with_geometry(record):
+    """The drawn layout, and where its met2 tracks end (None for a bare tap ring)."""
     shapes = Shapes()
     if record.kind == "tapring":
         layout_tapring(record, shapes)
+        geometry = None
     else:
-        layout_array(record, shapes)
+        geometry = layout_array(record, shapes)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -199,12 +205,7 @@ def draw(record):
     for name, text, x, y in shapes.texts:
         layer = layout.layer(*tech.LAYERS[name])
         top.shapes(layer).insert(db.Text(text, db.Trans(x, y)))
-    return layout
-
-
-def geometry(record):
-    """Track ends of an array record, in the cell's own nm."""
-    return layout_array(record, Shapes())
+    return layout, geometry
 
 
 def write_gds(record, path):

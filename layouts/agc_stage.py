@@ -56,8 +56,7 @@ def cuts(layer, box, size, space, shapes):
 class Placed:
     def __init__(self, record, x, y, upper):
         self.record = record
-        self.geometry = tiler.geometry(record)
-        self.drawn = tiler.draw(record)
+        self.drawn, self.geometry = tiler.draw_with_geometry(record)
         self.box = self.drawn.top_cell().bbox()
         self.upper = upper
         self.nets = list(ports(record))
