@@ -72,6 +72,10 @@ def fold(text):
             missing = [key for key in ("w", "l", *GEOMETRY) if key not in values]
             if missing:
                 raise ExtractedError(f"{fields[0]} has no {', '.join(missing)}")
+            # a parameter that the folded line would not carry must not vanish
+            others = sorted(set(values) - {"w", "l", *GEOMETRY})
+            if others:
+                raise ExtractedError(f"{fields[0]} has {', '.join(others)}, which folding does not keep")
             nets = tuple(fields[1:5])
             if len(set(nets)) == 1:
                 continue

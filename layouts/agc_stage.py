@@ -54,13 +54,12 @@ def cuts(layer, box, size, space, shapes):
 
 
 class Placed:
-    def __init__(self, record, x, y, upper):
+    def __init__(self, record):
         self.record = record
         self.drawn, self.geometry = tiler.draw_with_geometry(record)
         self.box = self.drawn.top_cell().bbox()
-        self.upper = upper
         self.nets = list(ports(record))
-        self.move(x, y)
+        self.move(0, 0)
 
     def move(self, x, y):
         # x is the left of the drawn box, y its bottom
@@ -85,8 +84,8 @@ class Placed:
 
 
 def place(records):
-    lower = [Placed(records[name], 0, 0, False) for name in LOWER]
-    upper = [Placed(records[name], 0, 0, True) for name in UPPER]
+    lower = [Placed(records[name]) for name in LOWER]
+    upper = [Placed(records[name]) for name in UPPER]
 
     # lower row hangs from the buses, upper row stands on them; bus y is fixed later
     x = 0

@@ -87,6 +87,7 @@ def test_numbers_with_magnitudes():
     ("X9 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 l=1", "has no w"),
     ("X9 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=2 l", "is not a parameter"),
     ("X9 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=2u2 l=1", "is not a number"),
+    ("X9 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=2 l=1 nrd=0.1", "nrd, which folding"),
     ("X9 OUT IN VSS nokit_cell", "unknown device"),
 ])
 def test_garbled_instances_fail(line, message):
