@@ -28,7 +28,7 @@ class Track:
 
 @dataclass
 class Geometry:
-    """Where a drawn array's met2 tracks end, for the level above to reach them."""
+    """Where a drawn array's met2 tracks are (y, left end, right end), for the level above."""
 
     outer: tuple
     ring_net: str
@@ -145,7 +145,7 @@ def layout_array(record, shapes):
             else:
                 left, right = track_left, track_right
             shapes.add("met2", left, track.y - TRACK // 2, right, track.y + TRACK // 2)
-            ends.setdefault(net, []).append((track.y, right))
+            ends.setdefault(net, []).append((track.y, left, right))
 
     # port labels
     for net in ports(record):

@@ -16,12 +16,20 @@ from agc_primitives.placement import load_record  # noqa: E402
 NAME = "agc_stage"
 PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "AGCP", "AGCN", "IREF", "VICM", "VOCM"]
 
-# Two rows with the nets' met4 buses between them. The signal pair, RE, the loads and the tails sit
-# side by side in the lower row, between the sinks and load resistors and the sense resistors.
-LOWER = ["agc_mcc", "agc_rz", "agc_error_load", "agc_error", "agc_sinks", "agc_rl",
-         "agc_pair", "agc_re", "loads_n_4x22", "agc_tails", "agc_rs"]
-UPPER = ["agc_bias", "agc_mrm", "agc_rx", "agc_ro", "agc_direct", "agc_mq", "agc_steer",
-         "agc_steer_nd", "agc_steer_nq", "agc_steer_bias"]
+# Every cell that holds both halves of the signal path is stacked on the stage's axis, top down.
+# Each brings OUTP, S1 and INP out to met3 trunks on its left and OUTN, S2 and INN to the same
+# trunks mirrored on its right. The other cells sit in wings beside the column and in a row above
+# the met4 buses, one bus for each net, which run across the stage over the column.
+COLUMN = ["agc_direct", "agc_rl", "agc_rs", "agc_sinks", "loads_n_4x22", "agc_pair", "agc_re", "agc_tails"]
+LEFT = ["agc_error", "agc_error_load", "agc_rz", "agc_mcc"]
+RIGHT = ["agc_bias", "agc_mrm", "agc_rx", "agc_ro", "agc_steer_bias"]
+UPPER = ["agc_steer_nd", "agc_steer", "agc_mq", "agc_steer_nq"]
+CENTRED = "agc_mq"
+
+# trunk slots beside the column, from the column outwards; a pair is mirrored about the axis
+MIRRORED = [("OUTP", "OUTN"), ("S1", "S2"), ("INP", "INN"), ("VSS", "VSS"), ("VDD", "VDD")]
+LEFT_TRUNKS = ["GD", "CMO", "CMS"]
+RIGHT_TRUNKS = ["A", "IREF", "PB", "PBS"]
 
 # wire widths in nm; the supplies carry the stage's 1.4 mA, the outputs and A up to 0.6 mA
 WIDTH = {"VDD": 2000, "VSS": 2000, "A": 1000, "OUTP": 1000, "OUTN": 1000, "S1": 1000, "S2": 1000}
@@ -78,52 +86,97 @@ class Placed:
             x += width(net) + SPACE
         return centres, x
 
+    def channel_span(self):
+        centres, end = self.channel()
+        return min(centres[net] - width(net) // 2 for net in self.nets), end
+
     @property
     def right(self):
         return max(self.channel()[1], self.box.right + self.dx)
 
+    def tracks(self, net):
+        return [(y + self.dy, left + self.dx, right + self.dx) for y, left, right in self.geometry.tracks[net]]
+
+
+def trunk_slots(column):
+    """x centre of every trunk beside the column: (net, side) -> x."""
+    half = max(max(-(cell.box.left + cell.dx), cell.box.right + cell.dx) for cell in column)
+    slots, x = {}, half + RING_GAP
+    for left, right in MIRRORED:
+        slots[(left, "left")] = -(x + width(left) // 2)
+        slots[(right, "right")] = x + width(right) // 2
+        x += width(left) + SPACE
+    for side, nets in (("left", LEFT_TRUNKS), ("right", RIGHT_TRUNKS)):
+        edge = x
+        for net in nets:
+            centre = edge + width(net) // 2
+            slots[(net, side)] = -centre if side == "left" else centre
+            edge += width(net) + SPACE
+    held = {net for cell in column for net in cell.nets}
+    missing = held - {net for net, _ in slots}
+    assert not missing, f"no trunk side for {sorted(missing)}"
+    return {key: x for key, x in slots.items() if key[0] in held}
+
 
 def place(records):
-    lower = [Placed(records[name]) for name in LOWER]
+    column = [Placed(records[name]) for name in COLUMN]
+    left = [Placed(records[name]) for name in LEFT]
+    right = [Placed(records[name]) for name in RIGHT]
     upper = [Placed(records[name]) for name in UPPER]
 
-    # lower row hangs from the buses, upper row stands on them; bus y is fixed later
-    x = 0
-    for cell in lower:
+    # column centred on the axis, hanging from the buses
+    y = -ROW_GAP
+    for cell in column:
+        outer = cell.geometry.outer
+        centre = (outer[0] + outer[2]) // 2
+        cell.dx = -centre - (-centre) % tech.GRID
+        cell.dy = y - cell.box.top
+        y = cell.box.bottom + cell.dy - CELL_GAP
+    slots = trunk_slots(column)
+    trunk_left = min(slots.values()) - 2 * width("VDD")
+    trunk_right = max(slots.values()) + 2 * width("VDD")
+
+    # wings, outwards from the trunks; each cell's own channel is on its right
+    x = trunk_left - CELL_GAP
+    for cell in left:
+        cell.move(0, 0)
+        cell.move(x - (cell.right - cell.left), -ROW_GAP - cell.box.height())
+        x = cell.left - CELL_GAP
+    x = trunk_right + CELL_GAP
+    for cell in right:
         cell.move(x, -ROW_GAP - cell.box.height())
         x = cell.right + CELL_GAP
 
-    # upper channels must not share x with lower ones, since both reach into the buses
-    taken = []
-    for cell in lower:
-        centres, end = cell.channel()
-        taken.append((min(centres[net] - width(net) // 2 for net in cell.nets) - SPACE, end))
-    x = 0
+    # upper channels must not share x with anything below that reaches into the buses
+    taken = [cell.channel_span() for cell in left + right]
+    taken += [(x - width(net) // 2 - SPACE, x + width(net) // 2 + SPACE) for (net, _), x in slots.items()]
+    # the row starts so that MQ comes over the column
+    centred = UPPER.index(CENTRED)
+    x = -sum(footprint(cell) for cell in upper[:centred]) - footprint(upper[centred]) // 2
     for cell in upper:
         while True:
             cell.move(x, 0)
-            centres, end = cell.channel()
-            start = min(centres[net] - width(net) // 2 for net in cell.nets)
-            clash = [right for left, right in taken if start < right and end > left]
+            start, end = cell.channel_span()
+            clash = [high for low, high in taken if start < high and end > low]
             if not clash:
                 break
             x += max(clash) - start + SPACE
         x = cell.right + CELL_GAP
-    return lower, upper
+    return column, left, right, upper, slots
 
 
-def route(lower, upper):
+def footprint(cell):
+    return cell.right - cell.left + CELL_GAP
+
+
+def route(column, left, right, upper, slots):
     """Shapes of the routes, in nm, with the buses starting at y = 0."""
-    cells = lower + upper
-    count = {}
-    for cell in cells:
-        for net in cell.nets:
-            count[net] = count.get(net, 0) + 1
-    routed = sorted(net for net in count if count[net] > 1 or net in PINS)
+    outside = left + right + upper
+    bused = sorted({net for cell in outside for net in cell.nets})
 
     # buses, one per net, bottom up
     bus_y, y = {}, 0
-    for net in routed:
+    for net in bused:
         bus_y[net] = y + width(net) // 2
         y += width(net) + SPACE
     height = y - SPACE
@@ -132,34 +185,67 @@ def route(lower, upper):
 
     shapes = []
     reach = {}
-    for cell in cells:
+
+    def reaches(net, x):
+        half = width(net) // 2
+        low, high = reach.get(net, (x - half, x + half))
+        reach[net] = (min(low, x - half), max(high, x + half))
+
+    def vertical(net, x, ys, label):
+        half = width(net) // 2
+        ends = list(ys)
+        if net in bus_y:
+            bus = (bus_y[net] - width(net) // 2, bus_y[net] + width(net) // 2)
+            ends += list(bus)
+            cuts("via3", db.Box(x - half, bus[0], x + half, bus[1]), tech.VIA3, tech.VIA3_SPACE, shapes)
+            reaches(net, x)
+        low = min(ends) - tiler.TRACK // 2 - ENCLOSURE
+        high = max(ends) + tiler.TRACK // 2 + ENCLOSURE
+        shapes.append(("met3", db.Box(x - half, low, x + half, high)))
+        if label:
+            middle = (low + high) // 2
+            middle -= middle % tech.GRID
+            shapes.append(("met3_pin", db.Box(x - 70, middle - 70, x + 70, middle + 70)))
+            shapes.append(("met3_label", (net, x, middle)))
+
+    def tap(net, x, track_y, start):
+        """Track carried out to the vertical at x, with via2 where they cross."""
+        half = width(net) // 2
+        far = x + half if x > start else x - half
+        shapes.append(("met2", db.Box(min(start, far), track_y - tiler.TRACK // 2,
+                                      max(start, far), track_y + tiler.TRACK // 2)))
+        landing = db.Box(x - half, track_y - tiler.TRACK // 2, x + half, track_y + tiler.TRACK // 2)
+        cuts("via2", landing.enlarged(0, ENCLOSURE), tech.VIA2, tech.VIA2_SPACE, shapes)
+
+    # trunks beside the column
+    for (net, side), x in slots.items():
+        ys = []
+        for cell in column:
+            if net not in cell.nets:
+                continue
+            for track_y, track_left, track_right in cell.tracks(net):
+                tap(net, x, track_y, track_left if side == "left" else track_right)
+                ys.append(track_y)
+        # a net that only the column holds has its pin on the trunk, the left one where there are two
+        label = net in PINS and net not in bus_y and (side == "left" or (net, "left") not in slots)
+        vertical(net, x, ys, label)
+
+    # the other cells' channels, up or down to the buses
+    for cell in outside:
         centres, _ = cell.channel()
         for net in cell.nets:
             if net not in bus_y:
                 continue
-            half = width(net) // 2
-            x = centres[net]
             ys = []
-            for track_y, track_right in cell.geometry.tracks[net]:
-                y_track = track_y + cell.dy
-                ys.append(y_track)
-                # track carried out past the ring to the vertical, with via2 in the overlap
-                shapes.append(("met2", db.Box(track_right + cell.dx, y_track - tiler.TRACK // 2,
-                                              x + half, y_track + tiler.TRACK // 2)))
-                landing = db.Box(x - half, y_track - tiler.TRACK // 2, x + half, y_track + tiler.TRACK // 2)
-                cuts("via2", landing.enlarged(0, ENCLOSURE), tech.VIA2, tech.VIA2_SPACE, shapes)
-            bus = (bus_y[net] - half_bus(net), bus_y[net] + half_bus(net))
-            low = min(ys + [bus[0]]) - tiler.TRACK // 2 - ENCLOSURE
-            high = max(ys + [bus[1]]) + tiler.TRACK // 2 + ENCLOSURE
-            shapes.append(("met3", db.Box(x - half, low, x + half, high)))
-            cuts("via3", db.Box(x - half, bus[0], x + half, bus[1]), tech.VIA3, tech.VIA3_SPACE, shapes)
-            left, right = reach.get(net, (x - half, x + half))
-            reach[net] = (min(left, x - half), max(right, x + half))
+            for track_y, _, track_right in cell.tracks(net):
+                tap(net, centres[net], track_y, track_right)
+                ys.append(track_y)
+            vertical(net, centres[net], ys, False)
 
-    for net, (left, right) in reach.items():
+    for net, (low, high) in reach.items():
         # a bus that meets one vertical still needs the metal's minimum area
-        short = max(0, BUS_MIN - (right - left)) // 2
-        box = db.Box(left - short, bus_y[net] - half_bus(net), right + short, bus_y[net] + half_bus(net))
+        short = max(0, BUS_MIN - (high - low)) // 2
+        box = db.Box(low - short, bus_y[net] - width(net) // 2, high + short, bus_y[net] + width(net) // 2)
         shapes.append(("met4", box))
         if net in PINS:
             centre = box.center()
@@ -168,20 +254,16 @@ def route(lower, upper):
     return shapes
 
 
-def half_bus(net):
-    return width(net) // 2
-
-
 def build(cells=ROOT / "cells"):
-    names = LOWER + UPPER
+    names = COLUMN + LEFT + RIGHT + UPPER
     records = {name: load_record(Path(cells) / f"{name}.toml") for name in names}
-    lower, upper = place(records)
-    shapes = route(lower, upper)
+    column, left, right, upper, slots = place(records)
+    shapes = route(column, left, right, upper, slots)
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(NAME)
-    for cell in lower + upper:
+    for cell in column + left + right + upper:
         child = layout.create_cell(cell.record.name)
         child.copy_tree(cell.drawn.top_cell())
         top.insert(db.CellInstArray(child.cell_index(), db.Trans(cell.dx, cell.dy)))

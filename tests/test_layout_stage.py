@@ -10,6 +10,7 @@ ROOT = Path(__file__).parent.parent
 SPEC = importlib.util.spec_from_file_location("agc_stage_layout", ROOT / "layouts" / "agc_stage.py")
 stage = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(stage)
+NAMES = stage.COLUMN + stage.LEFT + stage.RIGHT + stage.UPPER
 
 
 @pytest.fixture(scope="module")
@@ -17,26 +18,43 @@ def layout():
     return stage.build()
 
 
+@pytest.fixture(scope="module")
+def placed():
+    records = {name: stage.load_record(ROOT / "cells" / f"{name}.toml") for name in NAMES}
+    return stage.place(records)
+
+
 def top_shapes(layout, name):
-    top = layout.cell(stage.NAME)
-    return top.shapes(layout.layer(*tech.LAYERS[name]))
+    return layout.cell(stage.NAME).shapes(layout.layer(*tech.LAYERS[name]))
+
+
+def labels(layout):
+    found = {}
+    for metal in ("met3", "met4"):
+        for shape in top_shapes(layout, f"{metal}_label").each():
+            if shape.is_text():
+                found[shape.text.string] = (metal, shape.text)
+    return found
+
+
+def wire_under(layout, metal, text):
+    point = db.Point(text.x, text.y)
+    return [polygon.bbox() for polygon in db.Region(top_shapes(layout, metal)).each() if polygon.bbox().contains(point)]
 
 
 def test_every_record_placed_once(layout):
     top = layout.cell(stage.NAME)
     placed = sorted(layout.cell(instance.cell_index).name for instance in top.each_inst())
 
-    assert placed == sorted(stage.LOWER + stage.UPPER)
+    assert placed == sorted(NAMES)
 
 
-def test_every_pin_labelled_on_its_bus(layout):
-    metal = db.Region(top_shapes(layout, "met4"))
-    labels = {shape.text.string: shape.text for shape in top_shapes(layout, "met4_label").each() if shape.is_text()}
+def test_every_pin_labelled_on_its_wire(layout):
+    found = labels(layout)
 
-    assert sorted(labels) == sorted(stage.PINS)
-    for text in labels.values():
-        point = db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
-        assert not (db.Region(point) - metal), text.string
+    assert sorted(found) == sorted(stage.PINS)
+    for net, (metal, text) in found.items():
+        assert len(wire_under(layout, metal, text)) == 1, net
 
 
 def test_pins_match_the_schematic():
@@ -47,27 +65,45 @@ def test_pins_match_the_schematic():
     assert stage.PINS == schematic.PINS
 
 
-def test_rows_keep_their_channels_apart():
-    records = {name: stage.load_record(ROOT / "cells" / f"{name}.toml") for name in stage.LOWER + stage.UPPER}
-    lower, upper = stage.place(records)
-
-    def spans(cells):
-        result = []
-        for cell in cells:
-            centres, _ = cell.channel()
-            result += [(centres[net] - stage.width(net) // 2, centres[net] + stage.width(net) // 2) for net in cell.nets]
-        return result
-
-    for left, right in spans(upper):
-        assert all(right <= low or left >= high for low, high in spans(lower))
+def test_column_sits_on_the_axis(placed):
+    column = placed[0]
+    for cell in column:
+        outer = cell.geometry.outer
+        assert abs(outer[0] + outer[2] + 2 * cell.dx) <= 2 * tech.GRID, cell.record.name
 
 
-@pytest.mark.parametrize("net, height", [("VDD", 2000), ("VSS", 2000), ("OUTP", 1000), ("OUTN", 1000), ("VOCM", 400)])
-def test_bus_width_follows_the_current(layout, net, height):
-    labels = {shape.text.string: shape.text for shape in top_shapes(layout, "met4_label").each() if shape.is_text()}
-    text = labels[net]
-    boxes = [polygon.bbox() for polygon in db.Region(top_shapes(layout, "met4")).each()
-             if polygon.bbox().contains(db.Point(text.x, text.y))]
+@pytest.mark.parametrize("left, right", stage.MIRRORED)
+def test_trunks_mirror_each_other(placed, left, right):
+    slots = placed[4]
+
+    assert slots[(left, "left")] == -slots[(right, "right")]
+
+
+def test_outputs_are_trunks_of_equal_length(layout):
+    found = labels(layout)
+    boxes = {net: wire_under(layout, "met3", found[net][1])[0] for net in ("OUTP", "OUTN")}
+
+    assert found["OUTP"][0] == found["OUTN"][0] == "met3"
+    assert boxes["OUTP"].left == -boxes["OUTN"].right
+    # inside each cell the OUTN track lies one pitch below the OUTP track
+    assert boxes["OUTP"].height() == boxes["OUTN"].height()
+    assert boxes["OUTP"].bottom - boxes["OUTN"].bottom == 500
+
+
+def test_upper_channels_keep_clear_of_what_reaches_the_buses(placed):
+    column, left, right, upper, slots = placed
+    below = [cell.channel_span() for cell in left + right]
+    below += [(x - stage.width(net) // 2, x + stage.width(net) // 2) for (net, _), x in slots.items()]
+
+    for cell in upper:
+        start, end = cell.channel_span()
+        assert all(end <= low or start >= high for low, high in below), cell.record.name
+
+
+@pytest.mark.parametrize("net, metal, size", [("VDD", "met4", 2000), ("VSS", "met4", 2000), ("VOCM", "met4", 400),
+                                              ("OUTP", "met3", 1000), ("OUTN", "met3", 1000)])
+def test_wire_width_follows_the_current(layout, net, metal, size):
+    boxes = wire_under(layout, metal, labels(layout)[net][1])
 
     assert len(boxes) == 1
-    assert boxes[0].height() == height
+    assert min(boxes[0].width(), boxes[0].height()) == size

@@ -89,7 +89,7 @@ MOS units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm
 
 Every MOS unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. A resistor unit is one res_high_po body with a contact head at each end, and its straps run from the heads to the channels above and below. Each track is a met2 line of one net. Every channel is as deep as the deepest channel on its side of a row, so rows that hold different devices (`DABAD/DBBBD/DABAD`) still sit at one pitch and keep a symmetric placement's centroids together. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. MOS arrays with more than one row get a body tie across the ring between rows, so that no diffusion is further than 15 um from a tap (Magic's latch-up rule LU.3 failed on the large quad without them). Every port is labelled on metal in the top cell.
 
-The stage's layout places the primitive cells in two rows with one met4 bus for each net between them. Each cell's met2 tracks are carried out past its ring to a met3 line of the same net at the cell's right, which lands on the net's bus, and the ports are labelled on their buses. `make views` then has `signoff extract` write Magic's netlist of the stage (`build/stage/agc_stage.spice`) and folds its parallel units into one instance each with `m` (`python3 -m agc_primitives.extracted`), which sign-off simulates in place of the 908 single units. `python3 doc/stage_picture.py` writes the picture in `doc/agc_stage_layout.png` from the built GDS.
+The stage's layout stacks the cells that hold both halves of the signal path on the stage's axis, with OUTP, S1 and INP brought out to met3 trunks on the left of the column and OUTN, S2 and INN to mirrored trunks on the right. One met4 bus for each net runs across the stage above the column, and the other cells, in wings beside the column and in a row above the buses, bring their nets out to met3 lines at their right that land on the buses. The ports are labelled on their buses or trunks. `make views` then has `signoff extract` write Magic's netlist of the stage (`build/stage/agc_stage.spice`) and folds its parallel units into one instance each with `m` (`python3 -m agc_primitives.extracted`), which sign-off simulates in place of the 908 single units. `python3 doc/stage_picture.py` writes the picture in `doc/agc_stage_layout.png` from the built GDS.
 
 Tap rings have no device, and the sign-off's LVS refuses an analog cell whose schematic holds none, so their LVS rows stay pending with a reason starting with `tool:`. Our structure check stands in for them, and the same ring is the body net in the LVS of every other primitive.
 
