@@ -114,7 +114,8 @@ def trunk_slots(column):
             edge += width(net) + SPACE
     held = {net for cell in column for net in cell.nets}
     missing = held - {net for net, _ in slots}
-    assert not missing, f"no trunk side for {sorted(missing)}"
+    if missing:
+        raise ValueError(f"no trunk side for {', '.join(sorted(missing))}")
     return {key: x for key, x in slots.items() if key[0] in held}
 
 
@@ -139,7 +140,6 @@ def place(records):
     # wings, outwards from the trunks; each cell's own channel is on its right
     x = trunk_left - CELL_GAP
     for cell in left:
-        cell.move(0, 0)
         cell.move(x - (cell.right - cell.left), -ROW_GAP - cell.box.height())
         x = cell.left - CELL_GAP
     x = trunk_right + CELL_GAP

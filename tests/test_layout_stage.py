@@ -107,3 +107,11 @@ def test_wire_width_follows_the_current(layout, net, metal, size):
 
     assert len(boxes) == 1
     assert min(boxes[0].width(), boxes[0].height()) == size
+
+
+def test_a_column_net_without_a_trunk_side_fails(monkeypatch):
+    records = {name: stage.load_record(ROOT / "cells" / f"{name}.toml") for name in NAMES}
+    monkeypatch.setattr(stage, "LEFT_TRUNKS", ["CMO", "CMS"])
+
+    with pytest.raises(ValueError, match="no trunk side for GD"):
+        stage.place(records)
