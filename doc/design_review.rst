@@ -407,3 +407,31 @@ named above. After them, the transients outside sign-off read at most 13.9% of o
 start-up within 3.06 us with typical resistors at all 30 points, and at most 18.3% and 4.35 us
 with resistors high at the six points run.
 
+
+Findings after layout
+---------------------
+
+The stage's layout was not reviewed. The study below was run on it with no reviewer, and its
+finding is kept here with the others because it is open in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run that covers it
+   * - 1
+     - Sign-off extracts capacitance only. Magic's extraction with wire resistance (118,699
+       resistors) read, at fs, 85 C, 1.08 V with the AGC pins at 0.23 V common mode, 1.543 dB of
+       linearity against the 1.5 dB row (1.39 dB without resistance), 0.94 dB less maximum gain
+       and 1.0 dB less range. At 0.25 V common mode it read 1.18 dB, 0.90 dB less maximum gain and
+       0.97 dB less range.
+     - medium
+     - Not fixed. The resistance is not in sign-off, because one gain run on that netlist takes
+       about an hour on one core. The loss is at the maximum-gain end. Where the resistance
+       that causes it sits was not traced.
+     - The gain deck with that netlist, run once outside CI (``doc/agc_stage.rst``, Layout).
+       Pending as ``review:wire_resistance``.
