@@ -31,7 +31,6 @@ class Geometry:
     """Where a drawn array's met2 tracks are (y, left end, right end), for the level above."""
 
     outer: tuple
-    ring_net: str
     tracks: dict
 
 
@@ -158,7 +157,7 @@ def layout_array(record, shapes):
         else:
             track = spread[net][0]
             pin_label(shapes, "met2", net, track_right - 300, track.y)
-    return Geometry(tuple(outer), ring_net, ends)
+    return Geometry(tuple(outer), ends)
 
 
 def pin_label(shapes, metal, net, x, y):
@@ -195,17 +194,21 @@ def draw_with_geometry(record):
 
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(record.name)
+    insert(layout, layout.create_cell(record.name), shapes)
+    return layout, geometry
+
+
+def insert(layout, cell, shapes):
+    """The boxes of each layer merged into cell, and the texts."""
     for name, boxes in shapes.boxes.items():
         layer = layout.layer(*tech.LAYERS[name])
         region = db.Region()
         for item in boxes:
             region.insert(item)
-        top.shapes(layer).insert(region.merged())
+        cell.shapes(layer).insert(region.merged())
     for name, text, x, y in shapes.texts:
         layer = layout.layer(*tech.LAYERS[name])
-        top.shapes(layer).insert(db.Text(text, db.Trans(x, y)))
-    return layout, geometry
+        cell.shapes(layer).insert(db.Text(text, db.Trans(x, y)))
 
 
 def write_gds(record, path):

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from agc_primitives import tech, tiler  # noqa: E402
 from agc_primitives.netlister import ports  # noqa: E402
 from agc_primitives.placement import load_record  # noqa: E402
+from agc_primitives.units import Shapes  # noqa: E402
 
 NAME = "agc_stage"
 PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "AGCP", "AGCN", "IREF", "VICM", "VOCM"]
@@ -58,7 +59,7 @@ def cuts(layer, box, size, space, shapes):
     for column in range(columns):
         for row in range(rows):
             x, y = left + column * pitch, bottom + row * pitch
-            shapes.append((layer, db.Box(x, y, x + size, y + size)))
+            shapes.add(layer, x, y, x + size, y + size)
 
 
 class Placed:
@@ -183,7 +184,7 @@ def route(column, left, right, upper, slots):
     for cell in upper:
         cell.move(cell.left, height + ROW_GAP)
 
-    shapes = []
+    shapes = Shapes()
     reach = {}
 
     def reaches(net, x):
@@ -201,19 +202,17 @@ def route(column, left, right, upper, slots):
             reaches(net, x)
         low = min(ends) - tiler.TRACK // 2 - ENCLOSURE
         high = max(ends) + tiler.TRACK // 2 + ENCLOSURE
-        shapes.append(("met3", db.Box(x - half, low, x + half, high)))
+        shapes.add("met3", x - half, low, x + half, high)
         if label:
             middle = (low + high) // 2
             middle -= middle % tech.GRID
-            shapes.append(("met3_pin", db.Box(x - 70, middle - 70, x + 70, middle + 70)))
-            shapes.append(("met3_label", (net, x, middle)))
+            tiler.pin_label(shapes, "met3", net, x, middle)
 
     def tap(net, x, track_y, start):
         """Track carried out to the vertical at x, with via2 where they cross."""
         half = width(net) // 2
         far = x + half if x > start else x - half
-        shapes.append(("met2", db.Box(min(start, far), track_y - tiler.TRACK // 2,
-                                      max(start, far), track_y + tiler.TRACK // 2)))
+        shapes.add("met2", min(start, far), track_y - tiler.TRACK // 2, max(start, far), track_y + tiler.TRACK // 2)
         landing = db.Box(x - half, track_y - tiler.TRACK // 2, x + half, track_y + tiler.TRACK // 2)
         cuts("via2", landing.enlarged(0, ENCLOSURE), tech.VIA2, tech.VIA2_SPACE, shapes)
 
@@ -246,11 +245,10 @@ def route(column, left, right, upper, slots):
         # a bus that meets one vertical still needs the metal's minimum area
         short = max(0, BUS_MIN - (high - low)) // 2
         box = db.Box(low - short, bus_y[net] - width(net) // 2, high + short, bus_y[net] + width(net) // 2)
-        shapes.append(("met4", box))
+        shapes.add("met4", box.left, box.bottom, box.right, box.top)
         if net in PINS:
             centre = box.center()
-            shapes.append(("met4_pin", db.Box(centre.x - 70, centre.y - 70, centre.x + 70, centre.y + 70)))
-            shapes.append(("met4_label", (net, centre.x, centre.y)))
+            tiler.pin_label(shapes, "met4", net, centre.x, centre.y)
     return shapes
 
 
@@ -268,15 +266,7 @@ def build(cells=ROOT / "cells"):
         child.copy_tree(cell.drawn.top_cell())
         top.insert(db.CellInstArray(child.cell_index(), db.Trans(cell.dx, cell.dy)))
 
-    regions = {}
-    for layer, item in shapes:
-        if layer.endswith("_label"):
-            text, x, y = item
-            top.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.Text(text, db.Trans(x, y)))
-        else:
-            regions.setdefault(layer, db.Region()).insert(item)
-    for layer, region in regions.items():
-        top.shapes(layout.layer(*tech.LAYERS[layer])).insert(region.merged())
+    tiler.insert(layout, top, shapes)
     return layout
 
 
