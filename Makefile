@@ -21,11 +21,14 @@ views: layouts netlists stage
 layouts: | $(INSTALLED)
 	$(PYTHON) -m agc_primitives.build
 
-# the stage from the primitives, and its extracted netlist with the parallel units folded
+# the stage and the interstage network from the primitives, and the stage's extracted netlist
+# with the parallel units folded
 stage: layouts netlists
 	$(PYTHON) layouts/agc_stage.py
-	signoff extract $(CONFIG) agc_stage -D folded= --to build/stage
+	$(PYTHON) layouts/agc_couple.py
+	signoff extract $(CONFIG) agc_stage agc_couple -D folded= -D couple= --to build/stage
 	$(PYTHON) -m agc_primitives.extracted build/stage/agc_stage.spice build/stage/agc_stage_folded.spice
+	$(PYTHON) -m agc_primitives.extracted build/stage/agc_couple.spice build/stage/agc_couple_folded.spice
 
 # xschem needs ~/.xschem, and runs started together can fail, so one at a time
 netlists:

@@ -61,18 +61,15 @@ class Bench:
 
 @cache
 def bench():
-    """IREF, the AGC common mode and the V_AGC span of the gain bench."""
+    """IREF (the nominal of its band), the AGC common mode and the V_AGC span of the gain bench."""
     parameters = {}
-    iref = None
     for line in BENCH.read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".param":
             parameters.update(field.split("=", 1) for field in fields[1:] if "=" in field)
-        elif fields and fields[0].upper() == "IREF":
-            iref = spice_number(fields[3])
-    if iref is None or not {"agc_cm", "agc_span"} <= parameters.keys():
-        raise SizingError(f"{BENCH} lacks IREF, agc_cm or agc_span")
-    return Bench(iref, spice_number(parameters["agc_cm"]), spice_number(parameters["agc_span"]))
+    if not {"iref", "agc_cm", "agc_span"} <= parameters.keys():
+        raise SizingError(f"{BENCH} lacks iref, agc_cm or agc_span")
+    return Bench(*(spice_number(parameters[name]) for name in ("iref", "agc_cm", "agc_span")))
 
 
 @cache

@@ -1,26 +1,29 @@
-* agc_stage CM loop bench: Middlebrook double injection at the sense gate, at both ends of V_AGC
-* measure/cm_loop.py writes both includes into the run folder and reads what this deck writes
+* agc_stage CM loop bench: Middlebrook double injection at the sense gate, at both ends of V_AGC, with the next stage as load
+* measure/cm_loop.py writes the includes into the run folder and reads what this deck writes
 .include loop_header.spice
 .include loop_stage.spice
-.param agc_cm=0.25 agc_span=0.5
+.include loop_couple.spice
+.param iref=20u agc_cm=0.25 agc_span=0.5
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 .csparam supply={vdd}
 .option reltol=1e-4
 
 VDD VDD 0 {vdd}
-IREF VDD IREF 20u
+VDDL VDDL 0 {vdd}
+IREF VDD IREF {iref}
+IREFL VDDL IREFL {iref}
 VAP AGCP 0 {agc_cm}
 VAN AGCN 0 {agc_cm}
 
-* inputs held at the stage's own VICM
-EIP INP 0 VICM 0 1
-EIN INN 0 VICM 0 1
-
-* the settle bench's output load, the heavier of the two
-CLP OUTP 0 1p
-CLN OUTN 0 1p
+* inputs at rest: the network from a source at the stage's own VOCM
+ESRC SRC 0 VOCM 0 1
+XIN SRC SRC INP INN VICM 0 agc_couple
 XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM LOOPIN CMSD agc_stage_loop
+
+* load: the next stage's input through the network, on the same V_AGC
+XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
+XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
 * probe: v(loopin) - v(cmsd) = VZ, and IZ into loopin
 VZ LOOPIN CMSD dc 0 ac 0

@@ -1,24 +1,28 @@
 * agc_stage gain bench: V_AGC sweep with .op and .ac at 10 MHz, then a bandwidth sweep at maximum gain
-.param vdd=1.2 agc_cm=0.25 agc_span=0.5 steps=41
+.param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5 steps=41
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 .csparam steps={steps}
 
+* the load stage has a supply of its own, so that VDD carries the stage under test alone
 VDD VDD 0 {vdd}
-IREF VDD IREF 20u
+VDDL VDDL 0 {vdd}
+IREF VDD IREF {iref}
+IREFL VDDL IREFL {iref}
 VAP AGCP 0 {agc_cm}
 VAN AGCN 0 {agc_cm}
 
-* differential drive around the stage's own VICM
+* differential drive at the stage's own VOCM, as the stage before it gives, through the network
 VIN IND 0 dc 0 ac 1
-EIP INP 0 VICM 0 1
-EIN INN 0 VICM 0 1
-EDP INPD INP IND 0 0.5
-EDN INND INN IND 0 -0.5
+ESRC SRC 0 VOCM 0 1
+EDP DRIVEP SRC IND 0 0.5
+EDN DRIVEN SRC IND 0 -0.5
+XIN DRIVEP DRIVEN INP INN VICM 0 agc_couple
+XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
 
-CLP OUTP 0 0.5p
-CLN OUTN 0 0.5p
-XDUT VDD 0 INPD INND OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+* load: the next stage's input through the network, on the same V_AGC
+XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
+XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
 .control
 set num_threads=1
@@ -40,7 +44,7 @@ while $count < $&steps
   set vocm_text = "$&vo"
   set idd_text = "$&id"
   ac lin 1 10meg 10meg
-  let g = db(v(outp) - v(outn))
+  let g = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   set gain_text = "$&g"
   setplot new
   let vagc = $vagc_text
@@ -62,7 +66,7 @@ let vn = agc_cm + agc_span / 2
 alter VAP dc = $&vp
 alter VAN dc = $&vn
 ac dec 20 1meg 1g
-let gain_db = db(v(outp) - v(outn))
+let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata gain_bw.txt gain_db
 .endc
 .end

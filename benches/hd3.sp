@@ -1,24 +1,29 @@
-* agc_stage hd3 bench: 100 mV peak differential sine at 10 MHz, minimum gain, coherent record for the FFT
-.param vdd=1.2 agc_cm=0.25 agc_span=0.5
+* agc_stage hd3 bench: 100 mV peak differential sine at 10 MHz at the stage's pins, minimum gain, coherent record for the FFT
+.param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5
 .param amplitude=0.1 frequency=10meg settle=10 periods=16 points=128
+.csparam amplitude={amplitude}
+.csparam frequency={frequency}
 
 VDD VDD 0 {vdd}
-IREF VDD IREF 20u
+VDDL VDDL 0 {vdd}
+IREF VDD IREF {iref}
+IREFL VDDL IREFL {iref}
 
 * minimum gain is the high end of V_AGC
 VAP AGCP 0 {agc_cm + agc_span / 2}
 VAN AGCN 0 {agc_cm - agc_span / 2}
 
-* differential drive around the stage's own VICM
-VIN IND 0 sin(0 {amplitude} {frequency})
-EIP INP 0 VICM 0 1
-EIN INN 0 VICM 0 1
-EDP INPD INP IND 0 0.5
-EDN INND INN IND 0 -0.5
+* differential drive at the stage's own VOCM through the network; its amplitude is set below
+VIN IND 0 dc 0 ac 1 sin(0 {amplitude} {frequency})
+ESRC SRC 0 VOCM 0 1
+EDP DRIVEP SRC IND 0 0.5
+EDN DRIVEN SRC IND 0 -0.5
+XIN DRIVEP DRIVEN INP INN VICM 0 agc_couple
+XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
 
-CLP OUTP 0 0.5p
-CLN OUTN 0 0.5p
-XDUT VDD 0 INPD INND OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+* load: the next stage's input through the network, on the same V_AGC
+XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
+XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
 * interp puts the saved points on the tstep grid from tstart + tstep to tstop, so the record
 * holds exactly periods * points samples. HD3 depends on the largest internal step, not on the
@@ -33,8 +38,15 @@ set wr_singlescale
 set wr_vecnames
 * the post script wants equal steps within 1e-4, and ten digits print the time to 1e-6 of a step
 set numdgt=10
+
+* The network divides the drive before the pins, so the source is scaled by the divider at
+* 10 MHz. The post script checks the amplitude that reached the pins.
+ac lin 1 $&frequency $&frequency
+let drive = amplitude / mag(v(inp) - v(inn))
+alter @VIN[sin] = [ 0 $&drive $&frequency ]
 run
 let vdiff = v(outp) - v(outn)
-wrdata hd3_record.txt vdiff
+let vin = v(inp) - v(inn)
+wrdata hd3_record.txt vdiff vin
 .endc
 .end

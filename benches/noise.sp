@@ -1,25 +1,29 @@
-* agc_stage noise bench: input-referred noise at 10 MHz at maximum gain and at 12 dB gain reduction
-.param vdd=1.2 agc_cm=0.25 agc_span=0.5 reduction=12 steps=10
+* agc_stage noise bench: noise at 10 MHz referred to the stage's pins, at maximum gain and at 12 dB gain reduction
+.param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5 reduction=12 steps=10
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 .csparam reduction={reduction}
 .csparam steps={steps}
 
 VDD VDD 0 {vdd}
-IREF VDD IREF 20u
+VDDL VDDL 0 {vdd}
+IREF VDD IREF {iref}
+IREFL VDDL IREFL {iref}
 VAP AGCP 0 {agc_cm}
 VAN AGCN 0 {agc_cm}
 
-* differential drive around the stage's own VICM; VIN is the noise input
+* differential drive at the stage's own VOCM through the network; VIN is the noise input
 VIN IND 0 dc 0 ac 1
-EIP INP 0 VICM 0 1
-EIN INN 0 VICM 0 1
-EDP INPD INP IND 0 0.5
-EDN INND INN IND 0 -0.5
+ESRC SRC 0 VOCM 0 1
+EDP DRIVEP SRC IND 0 0.5
+EDN DRIVEN SRC IND 0 -0.5
 
-CLP OUTP 0 0.5p
-CLN OUTN 0 0.5p
-XDUT VDD 0 INPD INND OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+XIN DRIVEP DRIVEN INP INN VICM 0 agc_couple
+XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+
+* load: the next stage's input through the network, on the same V_AGC
+XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
+XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
 .control
 set num_threads=1
@@ -31,11 +35,13 @@ let vp = agc_cm - agc_span / 2
 let vn = agc_cm + agc_span / 2
 alter VAP dc = $&vp
 alter VAN dc = $&vn
+* The source sits behind the network, so its input-referred density would count the network's
+* loss as noise. The output density is referred to the stage's pins instead.
 ac lin 1 10meg 10meg
-let gain = db(v(outp) - v(outn))
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set top_text = "$&gain"
 noise v(outp, outn) VIN lin 1 10meg 10meg
-let density = inoise_spectrum
+let density = onoise_spectrum / exp(ln(10) * $top_text / 20)
 set top_noise_text = "$&density"
 
 * minimum gain end, which must lie at least 12 dB down
@@ -44,7 +50,7 @@ let vn = agc_cm - agc_span / 2
 alter VAP dc = $&vp
 alter VAN dc = $&vn
 ac lin 1 10meg 10meg
-let short = $top_text - db(v(outp) - v(outn)) lt reduction
+let short = $top_text - db((v(outp) - v(outn)) / (v(inp) - v(inn))) lt reduction
 set short_text = "$&short"
 
 if $short_text
@@ -64,7 +70,7 @@ else
     alter VAN dc = $&vn
     set middle_text = "$&middle"
     ac lin 1 10meg 10meg
-    let below = $top_text - db(v(outp) - v(outn)) lt reduction
+    let below = $top_text - db((v(outp) - v(outn)) / (v(inp) - v(inn))) lt reduction
     if below
       set low_text = "$middle_text"
     else
@@ -81,10 +87,10 @@ else
   alter VAN dc = $&vn
   set vagc_text = "$&vagc"
   ac lin 1 10meg 10meg
-  let gain = db(v(outp) - v(outn))
+  let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   set reduced_text = "$&gain"
   noise v(outp, outn) VIN lin 1 10meg 10meg
-  let density = inoise_spectrum
+  let density = onoise_spectrum / exp(ln(10) * $reduced_text / 20)
   set reduced_noise_text = "$&density"
 end
 

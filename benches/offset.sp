@@ -1,23 +1,28 @@
-* agc_stage offset bench: differential output offset at maximum gain with both inputs at VICM
-.param vdd=1.2 agc_cm=0.25 agc_span=0.5
+* agc_stage offset bench: differential output offset at maximum gain with the inputs at rest
+.param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 
 VDD VDD 0 {vdd}
-IREF VDD IREF 20u
+VDDL VDDL 0 {vdd}
+IREF VDD IREF {iref}
+IREFL VDDL IREFL {iref}
 VAP AGCP 0 {agc_cm}
 VAN AGCN 0 {agc_cm}
 
-* the gain bench's drive, held at zero; VIN's AC gives the low-frequency gain
+* the gain bench's drive, held at zero, so the pins sit at VICM through the network's
+* resistors; VIN's AC gives the low-frequency gain from the pins
 VIN IND 0 dc 0 ac 1
-EIP INP 0 VICM 0 1
-EIN INN 0 VICM 0 1
-EDP INPD INP IND 0 0.5
-EDN INND INN IND 0 -0.5
+ESRC SRC 0 VOCM 0 1
+EDP DRIVEP SRC IND 0 0.5
+EDN DRIVEN SRC IND 0 -0.5
 
-CLP OUTP 0 0.5p
-CLN OUTN 0 0.5p
-XDUT VDD 0 INPD INND OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+XIN DRIVEP DRIVEN INP INN VICM 0 agc_couple
+XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+
+* load: the next stage's input through the network, on the same V_AGC
+XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
+XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
 .control
 set num_threads=1
@@ -31,7 +36,7 @@ op
 let offset = v(outp) - v(outn)
 set offset_text = "$&offset"
 ac lin 1 1k 1k
-let gain = real(v(outp) - v(outn))
+let gain = real((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_text = "$&gain"
 
 setplot new

@@ -1,19 +1,21 @@
 * agc_stage settle bench: start-up from a 1 us supply ramp, then a 10 uA common-mode step into both outputs, at both ends of V_AGC
-.param vdd=1.2 agc_cm=0.25 agc_span=0.5
+.param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5
 .param ramp=1u step_at=17u stop=25u edge=1n tick=10n step_current=10u
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 .csparam stop={stop}
 
-* supply and reference ramped from zero, with dc values for op
+* supplies and references ramped from zero, with dc values for op; the load stage has its own
 VDD VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-IREF VDD IREF dc 20u pwl(0 0 {ramp} 20u)
+VDDL VDDL 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+IREF VDD IREF dc {iref} pwl(0 0 {ramp} {iref})
+IREFL VDDL IREFL dc {iref} pwl(0 0 {ramp} {iref})
 VAP AGCP 0 {agc_cm}
 VAN AGCN 0 {agc_cm}
 
-* inputs at the stage's own VICM
-EIP INP 0 VICM 0 1
-EIN INN 0 VICM 0 1
+* inputs at rest: the network from a source at the stage's own VOCM, as the stage before gives
+ESRC SRC 0 VOCM 0 1
+XIN SRC SRC INP INN VICM 0 agc_couple
 
 * common-mode step into both outputs
 * VSTEP repeats its flat top every tick to the end of the run. Its breakpoints hold the time step
@@ -24,9 +26,11 @@ VSTEP STEP 0 dc 0 pwl(0 0 {step_at} 0 {step_at + edge} 1 {step_at + tick} 1) r={
 GSP 0 OUTP STEP 0 {step_current}
 GSN 0 OUTN STEP 0 {step_current}
 
-CLP OUTP 0 1p
-CLN OUTN 0 1p
 XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+
+* load: the next stage's input through the network, on the same V_AGC
+XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
+XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
 .option reltol=1e-4
 

@@ -3,7 +3,8 @@ Design review
 
 The plan of the forward-AGC stage went through two reviews before any of the stage was built, and
 the changes made during the first schematic study went through a third and a fourth. The HD3
-rework went through a fifth. The benches built since (noise, settle, CM loop) and the larger
+rework went through a fifth. The signed-off stage was then reviewed in a strip, and the interstage
+network that came out of that went through a review of its own. The benches built since (noise, settle, CM loop) and the larger
 MCC (300/20, for phase margin) were not reviewed again. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part
 that is not built yet is named as such, and its case stands in ``signoff/pending``.
 
@@ -435,3 +436,144 @@ finding is kept here with the others because it is open in the same way.
        that causes it sits was not traced.
      - The gain deck with that netlist, run once outside CI (``doc/agc_stage.rst``, Layout).
        Pending as ``review:wire_resistance``.
+
+
+The signed-off stage in a strip
+-------------------------------
+
+The stage as landed went to one reviewer with the requirements, the design notes and the pending
+list, who worked cases on the folded extracted netlist with typical resistors and a random
+mismatch draw at the crossing corners. The numbering follows the architecture's review table. Each
+finding is now covered by a bench or row of our own, and what misses stands in
+``signoff/pending``; the circuit was not changed, since the next issue reworks it against these
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 11
+     - An identical stage cannot be driven by this one: outputs at 0.29 to 0.38 V, inputs needing
+       0.58 to 0.77 V. Two stages wired output to input at tt, 27 C, 1.2 V left the second stage's
+       tail at 0.5 mV and its gain at -10.6 dB, with its output common mode still at VOCM.
+     - high
+     - The interstage network ``agc_couple`` (coupling capacitors and bias resistors from the next
+       stage's VICM), a cell of its own with its own review (below). The pin table states the input
+       common-mode range, VICM - 20 mV to VICM + 40 mV.
+     - The two-stage bench's rows two_stage_gain_max, two_stage_gain_range, two_stage_tail_vds
+       (at least 121.8 mV) and two_stage_ocm at the 30 points; ``studies/input_cm.sp`` for the
+       range.
+   * - 12
+     - Start-up misses 5 us inside the control range: 5.94, 9.04 and 11.18 us at V_AGC of -0.05,
+       -0.1 and -0.125 V at sf, -20 C, 1.08 V.
+     - high
+     - Not fixed here; the CM loop rework takes it up.
+     - The start-up bench's rows at nine values of V_AGC: 11.19, 9.12 and 5.90 us there, pending
+       as ``startup_settle_m125``, ``_m100`` and ``_m050``.
+   * - 13
+     - The next stage's input is about four times the 0.5 pF bench load; with it the low-AGC
+       common-mode linearity read 1.605 dB at fs, 85 C, 1.08 V.
+     - high
+     - Every bench now loads each output with the next stage's input through the network, and
+       drives the pins through one.
+     - Every row in sign-off: gain_linearity_agc_cm 1.667 dB there, pending; every locked row met.
+   * - 14
+     - A full-range V_AGC ramp in 10 us throws the output common mode from 0.130 to 0.573 V at tt,
+       27 C, 1.2 V.
+     - high
+     - Not fixed here. The pin table states the fastest ramp that the stage accepts, 100 us.
+     - The ramp bench's row ramp_cm (381 mV at worst, pending) and ``studies/ramp_speed.toml``
+       (27.5 mV at worst for 100 us).
+   * - 15
+     - The supply row holds only with an exact IREF: 1.537 mA at fs, 85 C, 1.32 V with 22 uA.
+     - high
+     - The pin table states IREF's band, 18 to 22 uA, and every locked row is a row of our own at
+       both ends of it.
+     - The ``_iref`` rows: supply_current_iref 1.537 mA there, pending; the others met.
+   * - 16
+     - Mismatch at the cold crossings with the resistor models high takes the CM loop out of
+       control (several samples in 20 with loop gain below unity).
+     - high
+     - Not fixed here; the CM loop must source as well as sink, which is the next issue's rework.
+     - Pending as ``review:sink_cutoff``. The specification's mismatch rows run at tt, and no
+       mismatch run at the crossings was made here.
+
+The interstage network
+----------------------
+
+The network's plan (the section Interstage network of the stage notes, before its budget was
+measured) went to a reviewer with no part in it, with the requirements and the architecture's
+section "In a strip". The reviewer ran the planned network, its plate estimated as 0.9 pF, between
+extracted stages (stage, network, stage, network, stage) at the 30 points, both ends of V_AGC and
+IREF of 18, 20 and 22 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - In a strip the second stage settles past 5 us at 12 of 91 cases, 6.93 us at worst (sf,
+       -20 C, 1.08 V, V_AGC = 0). The first stage's output overshoots while it starts, and the
+       capacitor carries that onto the second stage's input, which recovers through R_b. The
+       plan's claim of about 4 us for the inputs to reach VICM is wrong: 4.8 to 8.6 us.
+     - high
+     - Not fixed in the network. R_b of 10 to 42 kohm and C_c of 6.7 pF moved the second stage's
+       start-up there by at most 0.11 us, because the first stage's own start-up (about 4.5 us)
+       sets it. The CM loop rework takes it up. The plan's claim was corrected.
+     - The two-stage bench's row two_stage_settle: 5.73 us at sf, -20 C, 1.08 V, pending.
+   * - 2
+     - The bias resistors' noise was budgeted from an ideal source. With a stage driving the
+       network, the node impedance at the next stage's pins is 2.1 to 3.2 kohm and the noise 2.15
+       to 2.77 nV/rtHz, against the 1.5 nV/rtHz budget.
+     - medium
+     - The figure is now taken with a stage driving the network, from the resistors' own shares of
+       ``.noise``, and budgeted at 3 nV/rtHz, which keeps a stage at its 9 nV/rtHz within the
+       10 nV/rtHz row.
+     - The row interstage_noise: 2.28 nV/rtHz at worst; ``tests/test_measure_interstage.py``
+       against a hand calculation.
+   * - 3
+     - C_c is 11.3 to 17.1 pF over the points, and at sf, -20 C it changes by 14.2% for 100 mV,
+       against the 12% budget taken at tt, 27 C. A linear capacitor of the same value moved HD3 at
+       the next stage's input by at most 0.2 dB at 600 mV peak.
+     - low
+     - Not fixed; the budget stays and the miss is listed.
+     - The row interstage_cap_change: 13.7% at worst, pending.
+   * - 4
+     - With the network as load the maximum-gain bandwidth falls to 6.3 to 11.2 MHz, so the
+       maximum-gain row depends on the plate, then an estimate.
+     - low
+     - The layout's plate is 0.874 pF against the 0.9 pF estimate.
+     - The row interstage_plate; gain_max in a strip 13.9 dB at worst.
+   * - 5
+     - Figures in the plan were wrong: VICM is 0.638 to 0.773 V, the load per side 2.26 to 2.39 pF
+       and 48 to 67 uS, the network's cost in maximum gain 2.04 to 3.46 dB, and the gain from one
+       stage's input to the next 12.9 to 16.2 dB.
+     - low
+     - The stage notes give the measured figures.
+     - The interstage bench's ``load_pf`` and ``load_us``; the Results of the stage notes.
+   * - 6
+     - One stage draws 1.537 mA at fs, 85 C, 1.32 V with IREF at 22 uA.
+     - medium
+     - Not fixed here; it is the stage's, not the network's (finding 15 above).
+     - The row supply_current_iref, pending.
+
+The reviewer found sound: the next stage's input at VICM exactly at all 180 DC cases, the input
+pair with at least 76 mV of V_DS beyond V_DS,sat, the n-well between 0.26 and 0.41 V and no
+junction forward-biased in any run, the loss at 10 MHz (0.69 to 1.25 dB at maximum gain, 0.39 to
+0.64 dB at minimum), the high-pass corner (178 to 355 kHz), the stage's rows with the network as
+load (maximum gain at least 13.41 dB, range at least 25.95 dB, linearity at most 1.15 dB at fs,
+85 C, 1.08 V), HD3 unchanged by the network (-47.6 dBc at worst), and the CM loop with the network
+as load (at least 48.0 degrees of phase margin, 2.2 degrees less than with 0.5 pF). The tails had
+as little as 3.8 mV of V_DS beyond V_DS,sat at ss, 85 C, 1.08 V with 18 uA, with or without the
+network. The reviewer did not run mismatch, the V_AGC ramp or noise at 12 dB of reduction.
+

@@ -170,7 +170,7 @@ def footprint(cell):
     return cell.right - cell.left + CELL_GAP
 
 
-def route(column, left, right, upper, slots):
+def route(column, left, right, upper, slots, pins=PINS):
     """Shapes of the routes, in nm, with the buses starting at y = 0."""
     outside = left + right + upper
     bused = sorted({net for cell in outside for net in cell.nets})
@@ -226,7 +226,7 @@ def route(column, left, right, upper, slots):
                 tap(net, x, track_y, track_left if side == "left" else track_right)
                 ys.append(track_y)
         # a net that only the column holds has its pin on the trunk, the left one where there are two
-        label = net in PINS and net not in bus_y and (side == "left" or (net, "left") not in slots)
+        label = net in pins and net not in bus_y and (side == "left" or (net, "left") not in slots)
         vertical(net, x, ys, label)
 
     # the other cells' channels, up or down to the buses
@@ -246,7 +246,7 @@ def route(column, left, right, upper, slots):
         short = max(0, BUS_MIN - (high - low)) // 2
         box = db.Box(low - short, bus_y[net] - width(net) // 2, high + short, bus_y[net] + width(net) // 2)
         shapes.add("met4", box.left, box.bottom, box.right, box.top)
-        if net in PINS:
+        if net in pins:
             centre = box.center()
             tiler.pin_label(shapes, "met4", net, centre.x, centre.y)
     return shapes
@@ -257,11 +257,15 @@ def build(cells=ROOT / "cells"):
     records = {name: load_record(Path(cells) / f"{name}.toml") for name in names}
     column, left, right, upper, slots = place(records)
     shapes = route(column, left, right, upper, slots)
+    return assemble(NAME, column + left + right + upper, shapes)
 
+
+def assemble(name, cells, shapes):
+    """A layout whose top cell holds every placed cell and the routes."""
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(NAME)
-    for cell in column + left + right + upper:
+    top = layout.create_cell(name)
+    for cell in cells:
         child = layout.create_cell(cell.record.name)
         child.copy_tree(cell.drawn.top_cell())
         top.insert(db.CellInstArray(child.cell_index(), db.Trans(cell.dx, cell.dy)))

@@ -45,7 +45,8 @@ def is_mos(fields):
 
 
 def broken_netlist(text, cell=CELL):
-    """The cell as agc_stage_loop, with two more ports: the gate side of the break and CMS.
+    """The netlist with a copy of the cell as agc_stage_loop, which has two more ports: the gate
+    side of the break and CMS. The cell itself stays, for the load stage.
 
     Also writes a copy of the compensation devices as the subcircuit compensation (G VSS),
     so that the deck can read their capacitance at the loop's operating point."""
@@ -80,8 +81,8 @@ def broken_netlist(text, cell=CELL):
     if not copies:
         raise MeasureError(f"no device of {cell} has its gate on {COMPENSATION}")
 
-    result = lines[:start[0]] + [f".subckt {cell}_loop {' '.join(ports)} {BREAK} {SENSE}", *body, ".ends"]
-    result += [".subckt compensation G VSS", *copies, ".ends"] + lines[end + 1:]
+    result = lines + [f".subckt {cell}_loop {' '.join(ports)} {BREAK} {SENSE}", *body, ".ends"]
+    result += [".subckt compensation G VSS", *copies, ".ends"]
     return "\n".join(result) + "\n"
 
 
@@ -192,10 +193,12 @@ def figures(folder):
 
 # run
 
-def run(folder, stage, header):
-    """Runs the deck in the folder on the broken stage's netlist text and the header's text."""
+def run(folder, stage, header, couple):
+    """Runs the deck in the folder on the broken stage's netlist text, the header's text and the
+    interstage network's netlist text."""
     (folder / "loop_stage.spice").write_text(stage)
     (folder / "loop_header.spice").write_text(header)
+    (folder / "loop_couple.spice").write_text(couple)
     deck = folder / "cm_loop.sp"
     deck.write_text(DECK.read_text())
     for name in ("compensation.txt", *(f"{kind}_{end}" for kind in ("voltage", "current") for end in ENDS)):
@@ -212,6 +215,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--couple", help="the interstage network's netlist, for the drive and the load")
     parser.add_argument("--read-only", action="store_true", help="read the records already in the folder")
     args = parser.parse_args(argv)
     try:
@@ -220,10 +224,13 @@ def main(argv=None):
         if not args.read_only:
             if not args.netlist or not args.header:
                 raise MeasureError("no netlist or header: give --netlist and --header, or run under signoff")
-            for path in (args.netlist, args.header):
+            if not args.couple:
+                raise MeasureError("no interstage network: give --couple")
+            for path in (args.netlist, args.header, args.couple):
                 if not Path(path).is_file():
                     raise MeasureError(f"{path} is missing")
-            run(args.folder, broken_netlist(Path(args.netlist).read_text()), Path(args.header).read_text())
+            run(args.folder, broken_netlist(Path(args.netlist).read_text()), Path(args.header).read_text(),
+                Path(args.couple).read_text())
         values, results, capacitance = figures(args.folder)
     except MeasureError as error:
         print(f"cm_loop: {error}", file=sys.stderr)

@@ -120,20 +120,33 @@ def end_figures(folder, end, ramp_end, step_at):
     if op_idd[0] <= 0:
         raise MeasureError(f"{operating_point} holds a supply current of {op_idd[0]:.6g} A, not above zero")
 
-    # start-up
-    window = (step_at - FINAL_WINDOW, step_at)
+    working = {"vocm": op_vocm[0], "vicm": op_vicm[0], "idd": op_idd[0]}
+    settle, differences = started(time, vocm, vicm, idd, working, ramp_end, step_at, name, "before the step")
+
+    # common-mode step
+    overshoot = overshoot_percent(time, vocm, step_at, name)
+
+    return settle, overshoot, differences
+
+
+def started(time, vocm, vicm, idd, working, ramp_end, settled_by, name, words, still=STILL_BEFORE_STEP):
+    """Settle time from the ramp's end, and the settled values' differences from the operating point.
+
+    The settled values are the means over the last window before settled_by, where the output
+    common mode must already be still. A stage that settles elsewhere than .op finds it did
+    not start."""
+    window = (settled_by - FINAL_WINDOW, settled_by)
     settled = {label: mean(time, values, *window)
                for label, values in (("vocm", vocm), ("vicm", vicm), ("idd", idd))}
     _, before = between(time, vocm - settled["vocm"], *window)
-    if np.max(np.abs(before)) > STILL_BEFORE_STEP:
+    if np.max(np.abs(before)) > still:
         raise MeasureError(f"at {name} the output common mode still moves by {np.max(np.abs(before)) * 1e3:.3g} mV "
-                           f"in the last {FINAL_WINDOW * 1e6:.3g} us before the step, more than "
-                           f"{STILL_BEFORE_STEP * 1e3:.3g} mV, so the record holds no final value")
-    before_step = time < step_at
-    settle = settle_seconds(time[before_step], vocm[before_step], ramp_end, settled["vocm"])
+                           f"in the last {FINAL_WINDOW * 1e6:.3g} us {words}, more than "
+                           f"{still * 1e3:.3g} mV, so the record holds no final value")
+    inside = time < settled_by
+    settle = settle_seconds(time[inside], vocm[inside], ramp_end, settled["vocm"])
 
     # dead start
-    working = {"vocm": op_vocm[0], "vicm": op_vicm[0], "idd": op_idd[0]}
     differences = {label: settled[label] - working[label] for label in ("vocm", "vicm")}
     differences["idd"] = (settled["idd"] - working["idd"]) / working["idd"]
     for label, words in (("vocm", "output common mode"), ("vicm", "VICM")):
@@ -147,11 +160,7 @@ def end_figures(folder, end, ramp_end, step_at):
                            f"{working['idd'] * 1e3:.4g} mA at the operating point, {abs(differences['idd']) * 100:.1f}% "
                            f"apart (more than {OPERATING_POINT_CURRENT * 100:.0f}%): "
                            f"the stage did not start as .op finds it")
-
-    # common-mode step
-    overshoot = overshoot_percent(time, vocm, step_at, name)
-
-    return settle, overshoot, differences
+    return settle, differences
 
 
 def figures(folder, ramp_end, step_at):

@@ -58,6 +58,30 @@ def test_every_device_of_the_stage_has_a_record():
     assert transistors | chains == held
 
 
+NETWORK_RECORDS = ["agc_couple_cp", "agc_couple_cn", "agc_couple_rb"]
+
+
+def network_devices(name):
+    return primitives_doc.stage_devices(stage_record(name), primitives_doc.couple.TRANSISTORS,
+                                        primitives_doc.couple.RESISTORS)
+
+
+def test_every_device_of_the_network_has_a_record():
+    held = set()
+    for name in NETWORK_RECORDS:
+        held.update(network_devices(name).split(", "))
+    transistors = {entry[0] for entry in primitives_doc.couple.TRANSISTORS}
+    chains = set(primitives_doc.resistor_chains(primitives_doc.couple.RESISTORS))
+
+    assert transistors | chains == held == {"CP", "CN", "RBP", "RBN"}
+
+
+def test_network_records_are_not_stage_devices():
+    for name in NETWORK_RECORDS:
+        assert primitives_doc.stage_devices(stage_record(name)) == ""
+        assert primitives_doc.schematic_devices(stage_record(name)) == network_devices(name)
+
+
 def test_stage_devices_in_record_order():
     assert primitives_doc.stage_devices(stage_record("agc_tails")) == "MB0, MT1, MT2, MB1, MBS"
     assert primitives_doc.stage_devices(stage_record("agc_rs")) == "RS1, RS2"

@@ -202,6 +202,27 @@ def test_break_moves_only_the_sense_gate():
     assert ".subckt compensation G VSS\nXMCC_0 VSS G VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=55 nf=1\n.ends" in text
 
 
+def test_break_keeps_the_cell_for_the_load_stage():
+    text = cm_loop.broken_netlist(STAGE)
+
+    assert text.count(".subckt agc_stage VDD VSS OUTP OUTN\n") == 1
+    assert text.count("XMEa EA CMS ET VDD") == 1 and text.count("XMEa EA LOOPIN ET VDD") == 1
+
+
+@pytest.mark.parametrize("missing", ["--couple", "file"])
+def test_run_without_the_network_fails(tmp_path, capsys, missing):
+    (tmp_path / "stage.spice").write_text(STAGE)
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    arguments = ["--folder", str(tmp_path), "--netlist", str(tmp_path / "stage.spice"),
+                 "--header", str(tmp_path / "header.spice")]
+    if missing == "file":
+        arguments += ["--couple", str(tmp_path / "nokit_couple.spice")]
+
+    assert cm_loop.main(arguments) == 1
+    says = capsys.readouterr().err
+    assert ("no interstage network" if missing == "--couple" else "nokit_couple.spice is missing") in says
+
+
 def test_break_reads_the_lower_case_nets_of_an_extracted_netlist():
     # Magic writes inner nets in lower case, and ngspice reads names in any case
     extracted = STAGE.replace("EA CMS ET", "ea cms et").replace("VSS CC VSS", "VSS cc VSS")
@@ -230,7 +251,7 @@ def test_bench_deck_reads_a_known_loop(tmp_path):
     # tests/cases/known_loop.spice: G = 200 with a pole at 10 kHz behind 10 kohm, 10 kohm on the gate
     # side, so T = 100 / (1 + j f / 10 kHz), and a 10 pF capacitor in place of the compensation devices
     stage = (CASES / "known_loop.spice").read_text()
-    cm_loop.run(tmp_path, stage, ".param vdd=1.2\n")
+    cm_loop.run(tmp_path, stage, ".param vdd=1.2\n", (CASES / "known_couple.spice").read_text())
     values, results, capacitance = cm_loop.figures(tmp_path)
     frequency, gain = cm_loop.loop_gain(tmp_path, "max")
     expected = 100 / (1 + 1j * frequency / 1e4)
@@ -269,15 +290,18 @@ LC_BREAK = """\
 * CM loop of the stage by an L-C break at the sense gate, maximum-gain end
 .include loop_header.spice
 .include loop_stage.spice
+.include loop_couple.spice
 VDD VDD 0 {vdd}
+VDDL VDDL 0 {vdd}
 IREF VDD IREF 20u
+IREFL VDDL IREFL 20u
 VAP AGCP 0 0
 VAN AGCN 0 0.5
-EIP INP 0 VICM 0 1
-EIN INN 0 VICM 0 1
-CLP OUTP 0 1p
-CLN OUTN 0 1p
+ESRC SRC 0 VOCM 0 1
+XIN SRC SRC INP INN VICM 0 agc_couple
 XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM LOOPIN CMSD agc_stage_loop
+XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
+XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 * closed at DC, open and driven from VINJ for AC
 LBREAK CMSD LOOPIN 1e9
 CINJ LOOPIN INJ 1
@@ -298,12 +322,13 @@ def stage_folder(tmp_path_factory):
     from agc_primitives import sizing
     from agc_primitives.characterise import SPICE_INIT, kit_library
 
-    if not sizing.NETLIST.is_file():
+    couple = ROOT / "build" / "netlist" / "agc_couple.spice"
+    if not sizing.NETLIST.is_file() or not couple.is_file():
         subprocess.run(["make", "netlists"], cwd=ROOT, check=True, capture_output=True)
     folder = tmp_path_factory.mktemp("cm_loop_stage")
     (folder / ".spiceinit").write_text(SPICE_INIT)
     header = f".lib {kit_library()} tt\n.temp 27\n.param vdd=1.2\n"
-    cm_loop.run(folder, cm_loop.broken_netlist(sizing.NETLIST.read_text()), header)
+    cm_loop.run(folder, cm_loop.broken_netlist(sizing.NETLIST.read_text()), header, couple.read_text())
     return folder
 
 

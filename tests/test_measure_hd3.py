@@ -34,7 +34,8 @@ set wr_vecnames
 set numdgt=10
 run
 let vdiff = v(out)
-wrdata hd3_record.txt vdiff
+let vin = v(in)
+wrdata hd3_record.txt vdiff vin
 .endc
 .end
 """
@@ -46,28 +47,44 @@ def grid(periods=PERIODS, points=POINTS):
     return 1e-6 + step * np.arange(1, periods * points + 1)
 
 
-def tone(time, levels, amplitude=0.4, offset=0.02):
+def tone(time, levels, amplitude=0.4, offset=0.02, phase=0.3):
     """A sine at FREQUENCY with harmonics at the given levels in dBc, each at its own phase."""
-    signal = offset + amplitude * np.sin(2 * np.pi * FREQUENCY * time + 0.3)
+    signal = offset + amplitude * np.sin(2 * np.pi * FREQUENCY * time + phase)
     for harmonic, dbc in levels.items():
         signal += amplitude * 10 ** (dbc / 20) * np.sin(2 * np.pi * harmonic * FREQUENCY * time + 0.7 * harmonic)
     return signal
 
 
-def write(folder, time, signal):
-    rows = [f" {moment:.10e}  {value:.10e} " for moment, value in zip(time, signal)]
-    (folder / hd3.RECORD).write_text("\n".join([" time              vdiff            ", *rows]) + "\n")
+def drive(time, amplitude=0.1, levels=None):
+    """The input at the pins, by default a clean sine at FREQUENCY."""
+    return tone(time, levels or {}, amplitude=amplitude, offset=0, phase=1.1)
+
+
+def write(folder, time, signal, vin=None):
+    if vin is None:
+        vin = drive(time)
+    rows = [f" {moment:.10e}  {value:.10e}  {source:.10e} " for moment, value, source in zip(time, signal, vin)]
+    header = " time              vdiff             vin              "
+    (folder / hd3.RECORD).write_text("\n".join([header, *rows]) + "\n")
+
+
+def read_figures(output):
+    lines = output.splitlines()
+    assert [FIGURE.match(line).group(1) for line in lines] == ["hd3_dbc", "input_mv"]
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
 def parse(output):
-    lines = output.splitlines()
-    assert [FIGURE.match(line).group(1) for line in lines] == ["hd3_dbc"]
-    return float(lines[0].split(" = ")[1])
+    return read_figures(output)["hd3_dbc"]
+
+
+def run(folder, frequency="10e6", amplitude="0.1"):
+    return hd3.main(["--frequency", frequency, "--amplitude", amplitude, "--folder", str(folder)])
 
 
 def measured(folder, capsys, time, signal):
     write(folder, time, signal)
-    assert hd3.main(["--frequency", "10e6", "--folder", str(folder)]) == 0
+    assert run(folder) == 0
     return parse(capsys.readouterr().out)
 
 
@@ -79,9 +96,9 @@ def fitted_hd3_dbc(time, signal, frequency):
     return 20 * math.log10(math.hypot(*weights[3:5]) / math.hypot(*weights[1:3]))
 
 
-def refusal(folder, frequency="10e6"):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", frequency, "--folder", str(folder)],
-                            capture_output=True, text=True)
+def refusal(folder, frequency="10e6", amplitude="0.1"):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", frequency, "--amplitude", amplitude,
+                             "--folder", str(folder)], capture_output=True, text=True)
 
     assert result.returncode == 1
     assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
@@ -133,12 +150,12 @@ def test_least_squares_on_ngspice_record(tmp_path, capsys):
     amplitude, cubic, resistance, capacitance = 0.1, 4.0, 1e3, 5e-12
     deck = CUBIC_DECK.format(amplitude=amplitude, cubic=cubic, resistance=resistance, capacitance=capacitance)
     (tmp_path / "cubic.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "cubic.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    simulation = subprocess.run(["ngspice", "-b", "cubic.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
 
-    (time, signal), _ = hd3.read_table(tmp_path / hd3.RECORD, hd3.RECORD_COLUMNS)
-    assert hd3.main(["--frequency", "10e6", "--folder", str(tmp_path)]) == 0
-    read = parse(capsys.readouterr().out)
+    (time, signal, _), _ = hd3.read_table(tmp_path / hd3.RECORD, hd3.RECORD_COLUMNS)
+    assert run(tmp_path) == 0
+    read = read_figures(capsys.readouterr().out)
 
     # (A sin)^3 = A^3 (3 sin - sin 3x) / 4, then the low-pass at f and 3f
     corner = 1 / (2 * math.pi * resistance * capacitance)
@@ -148,17 +165,19 @@ def test_least_squares_on_ngspice_record(tmp_path, capsys):
                 + 10 * math.log10((1 + (FREQUENCY / corner) ** 2) / (1 + (3 * FREQUENCY / corner) ** 2)))
 
     assert time.size == PERIODS * POINTS
-    assert read == pytest.approx(fitted_hd3_dbc(time, signal, FREQUENCY), abs=0.5)
+    assert read["hd3_dbc"] == pytest.approx(fitted_hd3_dbc(time, signal, FREQUENCY), abs=0.5)
     # trapezoidal steps of T/128 read 0.04 dB above the closed form here
-    assert read == pytest.approx(expected, abs=0.1)
+    assert read["hd3_dbc"] == pytest.approx(expected, abs=0.1)
+    # interp draws straight lines between the internal steps, which reads the source 0.024 mV low
+    assert read["input_mv"] == pytest.approx(1e3 * amplitude, abs=0.05)
 
 
 def test_runs_alone_in_signoff_dir(tmp_path):
     time = grid()
     write(tmp_path, time, tone(time, {3: -42}))
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
-    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", "10e6"], cwd="/", env=environment,
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", "10e6", "--amplitude", "0.1"], cwd="/",
+                            env=environment, capture_output=True, text=True)
 
     assert result.returncode == 0, result.stderr
     assert parse(result.stdout) == pytest.approx(-42, abs=0.01)
@@ -173,7 +192,7 @@ def test_whole_periods_tolerance(tmp_path, capsys, miss, accepted):
     write(tmp_path, time, signal)
 
     if accepted:
-        assert hd3.main(["--frequency", "10e6", "--folder", str(tmp_path)]) == 0
+        assert run(tmp_path) == 0
         assert parse(capsys.readouterr().out) == pytest.approx(-40, abs=0.05)
     else:
         assert f"spans {PERIODS + miss:.6f} periods" in refusal(tmp_path)
@@ -186,10 +205,76 @@ def test_uniform_step_tolerance(tmp_path, capsys, error, accepted):
     write(tmp_path, time, tone(grid(), {3: -40}))
 
     if accepted:
-        assert hd3.main(["--frequency", "10e6", "--folder", str(tmp_path)]) == 0
+        assert run(tmp_path) == 0
         assert parse(capsys.readouterr().out) == pytest.approx(-40, abs=0.05)
     else:
         assert "line 702: the time step is not uniform" in refusal(tmp_path)
+
+
+# Input amplitude at the pins
+
+@pytest.mark.parametrize("millivolts, accepted", [(100.9, True), (101.1, False), (99.1, True), (98.9, False)])
+def test_input_amplitude_tolerance(tmp_path, capsys, millivolts, accepted):
+    time = grid()
+    write(tmp_path, time, tone(time, {3: -40}), drive(time, millivolts / 1e3))
+
+    if accepted:
+        assert run(tmp_path) == 0
+        assert read_figures(capsys.readouterr().out)["input_mv"] == pytest.approx(millivolts, abs=0.01)
+    else:
+        assert (f"the input in hd3_record.txt is {millivolts:.3f} mV peak at the fundamental, "
+                f"more than 1% from the 100.000 mV of --amplitude") in refusal(tmp_path)
+
+
+@pytest.mark.parametrize("amplitude, peak", [("0.1", 0.100437), ("0.1", 0.099562), ("0.25", 0.24873)])
+def test_input_figure(tmp_path, capsys, amplitude, peak):
+    # a DC above the fundamental, harmonics and noise around the drive
+    time = grid()
+    vin = drive(time, peak, {2: -40, 3: -45, 5: -50}) + 0.3 + np.random.default_rng(11).normal(0, 1e-4, time.size)
+    write(tmp_path, time, tone(time, {3: -40}), vin)
+
+    assert run(tmp_path, amplitude=amplitude) == 0
+    output = capsys.readouterr().out
+
+    assert re.search(r"^input_mv = \d+\.\d{3}$", output, re.MULTILINE)
+    assert read_figures(output)["input_mv"] == pytest.approx(1e3 * peak, abs=0.01)
+
+
+def test_input_figure_on_fewest_points_per_period(tmp_path, capsys):
+    time = grid(periods=3, points=7)
+    write(tmp_path, time, tone(time, {3: -30}), drive(time, 0.1007))
+
+    assert run(tmp_path) == 0
+    assert read_figures(capsys.readouterr().out) == pytest.approx({"hd3_dbc": -30, "input_mv": 100.7}, abs=0.01)
+
+
+@pytest.mark.parametrize("levels, says", [
+    ({3: 3}, "bin 48 (3e+07 Hz) is at least as large"),
+    ({2: 1}, "bin 32 (2e+07 Hz) is at least as large"),
+    ({5: 12}, "bin 80 (5e+07 Hz) is at least as large"),
+])
+def test_input_not_the_drive(tmp_path, levels, says):
+    time = grid()
+    write(tmp_path, time, tone(time, {3: -40}), drive(time, levels=levels))
+
+    message = refusal(tmp_path)
+
+    assert "the fundamental (1e+07 Hz, bin 16) is not the largest bin of vin in hd3_record.txt" in message
+    assert says in message
+
+
+def test_input_flat(tmp_path):
+    time = grid()
+    write(tmp_path, time, tone(time, {3: -40}), np.full_like(time, 0.6))
+
+    assert "is not the largest bin of vin in hd3_record.txt" in refusal(tmp_path)
+
+
+def test_output_refused_ahead_of_input(tmp_path):
+    time = grid()
+    write(tmp_path, time, tone(time, {3: 1}), drive(time, 0.2))
+
+    assert "is not the largest bin of hd3_record.txt" in refusal(tmp_path)
 
 
 # Refusals
@@ -303,15 +388,24 @@ def test_one_row(tmp_path):
     (None, "hd3_record.txt is missing from"),
     ("", "hd3_record.txt is empty"),
     ("\n  \n", "hd3_record.txt is empty"),
-    (" time vdiff\n", "hd3_record.txt has a header and no rows"),
-    (" time v(outp)\n 1e-06 0.1\n", "hd3_record.txt line 1 has the columns 'time v(outp)', expected 'time vdiff'"),
-    (" 1e-06 0.1\n 2e-06 0.2\n", "hd3_record.txt line 1 has the columns '1e-06 0.1', expected 'time vdiff'"),
-    (" time vdiff\n 1e-06 0.1\n 2e-06 0.2 0.3\n", "hd3_record.txt line 3 has 3 values, expected 2"),
-    (" time vdiff\n 1e-06 0.1\n 2e-06\n", "hd3_record.txt line 3 has 1 values, expected 2"),
-    (" time vdiff\n 1e-06 0.1\n 2e-06 0.2x\n", "hd3_record.txt line 3 does not parse: '2e-06 0.2x'"),
-    (" time vdiff\n 1e-06 0.1\n\n 2e-06 nan\n", "hd3_record.txt line 4 holds nan or inf: '2e-06 nan'"),
-    (" time vdiff\n 1e-06 0.1\n 2e-06 -inf\n", "hd3_record.txt line 3 holds nan or inf"),
-    (" time vdiff\n inf 0.1\n 2e-06 0.1\n", "hd3_record.txt line 2 holds nan or inf"),
+    (" time vdiff vin\n", "hd3_record.txt has a header and no rows"),
+    (" time vdiff\n 1e-06 0.1\n", "hd3_record.txt line 1 has the columns 'time vdiff', expected 'time vdiff vin'"),
+    (" time v(outp) vin\n 1e-06 0.1 0.1\n",
+     "hd3_record.txt line 1 has the columns 'time v(outp) vin', expected 'time vdiff vin'"),
+    (" time vin vdiff\n 1e-06 0.1 0.1\n",
+     "hd3_record.txt line 1 has the columns 'time vin vdiff', expected 'time vdiff vin'"),
+    (" 1e-06 0.1 0.1\n 2e-06 0.2 0.1\n",
+     "hd3_record.txt line 1 has the columns '1e-06 0.1 0.1', expected 'time vdiff vin'"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n 2e-06 0.2 0.1 0.3\n", "hd3_record.txt line 3 has 4 values, expected 3"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n 2e-06 0.2\n", "hd3_record.txt line 3 has 2 values, expected 3"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n 2e-06\n", "hd3_record.txt line 3 has 1 values, expected 3"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n 2e-06 0.2x 0.1\n", "hd3_record.txt line 3 does not parse: '2e-06 0.2x 0.1'"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n 2e-06 0.2 1e-3.5\n",
+     "hd3_record.txt line 3 does not parse: '2e-06 0.2 1e-3.5'"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n\n 2e-06 nan 0.1\n", "hd3_record.txt line 4 holds nan or inf: '2e-06 nan 0.1'"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n 2e-06 -inf 0.1\n", "hd3_record.txt line 3 holds nan or inf"),
+    (" time vdiff vin\n 1e-06 0.1 0.1\n 2e-06 0.1 inf\n", "hd3_record.txt line 3 holds nan or inf"),
+    (" time vdiff vin\n inf 0.1 0.1\n 2e-06 0.1 0.1\n", "hd3_record.txt line 2 holds nan or inf"),
 ])
 def test_garbled_record(tmp_path, text, says):
     if text is not None:
@@ -331,13 +425,36 @@ def test_nan_in_a_whole_record(tmp_path):
 
 @pytest.mark.parametrize("frequency", ["0", "-10e6", "nan", "inf", "ten"])
 def test_frequency_must_be_positive(tmp_path, frequency):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", frequency, "--folder", str(tmp_path)],
-                            capture_output=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", frequency, "--amplitude", "0.1",
+                             "--folder", str(tmp_path)], capture_output=True)
 
     assert result.returncode == 2
 
 
 def test_frequency_is_required(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path)], capture_output=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--amplitude", "0.1", "--folder", str(tmp_path)],
+                            capture_output=True)
 
     assert result.returncode == 2
+
+
+@pytest.mark.parametrize("amplitude", ["0", "-0.1", "nan", "inf", "-inf", "tenth", "100mV"])
+def test_amplitude_must_be_positive(tmp_path, amplitude):
+    time = grid()
+    write(tmp_path, time, tone(time, {3: -40}))
+    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", "10e6", f"--amplitude={amplitude}",
+                             "--folder", str(tmp_path)], capture_output=True, text=True)
+
+    assert result.returncode == 2
+    assert "--amplitude" in result.stderr
+    assert not result.stdout
+
+
+def test_amplitude_is_required(tmp_path):
+    time = grid()
+    write(tmp_path, time, tone(time, {3: -40}))
+    result = subprocess.run([sys.executable, str(SCRIPT), "--frequency", "10e6", "--folder", str(tmp_path)],
+                            capture_output=True, text=True)
+
+    assert result.returncode == 2
+    assert "--amplitude" in result.stderr

@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from agc_primitives.sizing import spice_number
+
 ROOT = Path(__file__).parents[1]
 DECK = ROOT / "benches" / "noise.sp"
 STANDIN = Path(__file__).parent / "cases" / "noise" / "agc_stage_standin.spice"
+COUPLE = Path(__file__).parent / "cases" / "noise" / "agc_couple_standin.spice"
 
 # what signoff reads as a figure, and what voids a run for it
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -19,11 +22,13 @@ KELVIN = 300.15  # ngspice's default 27 C
 RIN = 50.0
 ROUT = 1000.0
 TOP_DB = 20.0
+COUPLING = 10e-12
+CIN = 2e-12
 
 
 def deck_parameters():
     line = next(line for line in DECK.read_text().splitlines() if line.startswith(".param"))
-    return {name: float(value) for name, value in (field.split("=") for field in line.split()[1:])}
+    return {name: spice_number(value) for name, value in (field.split("=") for field in line.split()[1:])}
 
 
 def run(folder, range_db, top_db=TOP_DB):
@@ -33,7 +38,9 @@ def run(folder, range_db, top_db=TOP_DB):
     lines = [
         "* noise bench on the stand-in stage",
         f".param standin_rin={RIN:g} standin_rout={ROUT:g} standin_top_db={top_db:g} standin_range_db={range_db:g}",
+        f".param standin_coupling={COUPLING:g} standin_cin={CIN:g}",
         f".include {STANDIN}",
+        f".include {COUPLE}",
         body,
     ]
     (folder / "noise.sp").write_text("\n".join(lines))
@@ -71,11 +78,17 @@ def test_bisection_finds_the_reduction(tmp_path, range_db):
     assert figures["reduction_db"] == pytest.approx(12, abs=range_db * 1e-3)
 
 
+def output_pole_db():
+    """The output resistor against the next stage's input through the network, at 10 MHz."""
+    load = COUPLING * CIN / (COUPLING + CIN)
+    return 10 * math.log10(1 + (2 * math.pi * 10e6 * ROUT * load) ** 2)
+
+
 def test_figures_of_the_stand_in(tmp_path):
     figures, _ = run(tmp_path, 30)
 
-    # the 0.5 pF loads on the output resistors take 0.004 dB at 10 MHz, the same at every gain
-    assert figures["gain_max_db"] == pytest.approx(TOP_DB, abs=0.01)
+    # the output pole takes 0.047 dB at 10 MHz, the same at every gain, from signal and noise alike
+    assert figures["gain_max_db"] == pytest.approx(TOP_DB - output_pole_db(), abs=0.01)
     assert figures["vn_in_nv"] == pytest.approx(density(TOP_DB) * 1e9, rel=1e-3)
     rise = 20 * math.log10(density(TOP_DB - figures["reduction_db"]) / density(TOP_DB))
     assert rise == pytest.approx(5.41, abs=0.05)
@@ -100,3 +113,14 @@ def test_deck_leaves_models_temperature_and_supply_to_signoff():
     assert not re.search(r"(?im)\btemp\s*=", text)
     assert re.search(r"(?m)^VDD VDD 0 \{vdd\}$", text)
     assert "set num_threads=1" in text
+
+
+def test_noise_referred_to_the_pins_not_the_source(tmp_path):
+    # the network divides the source by 1.58 dB before the pins; referred to the source the
+    # density would read that much higher
+    figures, _ = run(tmp_path, 30)
+    divider_db = 20 * math.log10((COUPLING + CIN) / COUPLING)
+
+    assert divider_db == pytest.approx(1.58, abs=0.01)
+    assert figures["vn_in_nv"] == pytest.approx(density(TOP_DB) * 1e9, rel=1e-3)
+    assert 20 * math.log10(figures["vn_in_nv"] / (density(TOP_DB) * 1e9)) < divider_db / 10

@@ -50,7 +50,8 @@ def bench(extra=""):
     deck = (ROOT / "benches" / "offset.sp").read_text()
     title, _, body = deck.partition("\n")
     body = body.replace("\nop\n", "\nop\n" + extra)
-    return f"{title}\n{header(7)}.include {CASES / 'pair_stage.spice'}\n{body}"
+    includes = "".join(f".include {CASES / name}\n" for name in ("pair_stage.spice", "couple_standin.spice"))
+    return f"{title}\n{header(7)}{includes}{body}"
 
 
 def test_one_sample_against_the_pair_vt_difference(tmp_path):

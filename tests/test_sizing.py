@@ -14,6 +14,7 @@ from schematics import agc_stage
 SWEEP = [round(-0.3 + 0.01 * step, 2) for step in range(31)]
 IN_CIRCUIT_DRIVE = 0.02  # V, differential DC input that reads R_e in the stage
 NOISE_BENCH = sizing.ROOT / "benches" / "noise.sp"
+COUPLE = sizing.ROOT / "build" / "netlist" / "agc_couple.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 # the devices behind each term of the noise budget
@@ -28,10 +29,29 @@ NOISE_GROUPS = {
 }
 
 
+# The stage alone, driven around its own VICM with 0.5 pF on each output, which is what the law
+# describes. The benches put the interstage network and the next stage around it instead.
+STAGE_ALONE = """\
+.param vdd=1.2
+VDD VDD 0 {{vdd}}
+IREF VDD IREF {iref:g}
+VAP AGCP 0 {agc_cm:g}
+VAN AGCN 0 {agc_cm:g}
+VIN IND 0 dc 0 ac 1
+EIP INP 0 VICM 0 1
+EIN INN 0 VICM 0 1
+EDP INPD INP IND 0 0.5
+EDN INND INN IND 0 -0.5
+CLP OUTP 0 0.5p
+CLN OUTN 0 0.5p
+XDUT VDD 0 INPD INND OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
+"""
+
+
 def bench_elements():
-    """The gain bench up to its control block: parameters, drive, loads and the stage."""
-    text = sizing.BENCH.read_text()
-    return text[:text.index(".control")].splitlines()[1:]
+    """Parameters, drive, loads and the stage, with the gain bench's IREF and AGC common mode."""
+    settings = sizing.bench()
+    return STAGE_ALONE.format(iref=settings.iref, agc_cm=settings.agc_common).splitlines()
 
 
 def noise_vectors(group):
@@ -157,6 +177,7 @@ def noise_bench_deck(netlist, point):
         "* noise bench against the budget",
         f".lib {kit_library()} {point.corner}",
         f".include {netlist}",
+        f".include {COUPLE}",
         f".temp {point.temp:g}",
         NOISE_BENCH.read_text().split("\n", 1)[1],
     ])
@@ -178,7 +199,7 @@ def quarter_width(text):
 
 @pytest.fixture(scope="module")
 def netlist():
-    if not sizing.NETLIST.is_file():
+    if not sizing.NETLIST.is_file() or not COUPLE.is_file():
         subprocess.run(["make", "netlists"], cwd=sizing.ROOT, check=True, capture_output=True)
     sizing.check_netlist(sizing.NETLIST)
     return sizing.NETLIST
@@ -333,8 +354,11 @@ def test_one_db_comparison_at_its_edges(law, bench, inside):
     assert within_one_db(law, bench) == inside
 
 
-def test_noise_bench_repeats_the_simulated_noise(simulated, noise_bench):
-    assert noise_bench["vn_in_nv"] * 1e-9 == pytest.approx(simulated["noise"], rel=1e-4)
+def test_noise_bench_near_the_stage_alone(simulated, noise_bench):
+    # The bench drives the pins through the network's 13 pF from an ideal source and loads the
+    # outputs with the next stage: 7.12 against 7.58 nV/rtHz at tt, 27 C, 1.2 V. A figure off by a
+    # factor of two reads far outside 10%; the pin referral itself is tested in test_noise_bench.py.
+    assert noise_bench["vn_in_nv"] * 1e-9 == pytest.approx(simulated["noise"], rel=0.1)
 
 
 def test_noise_budget_against_the_bench(bias, nominal, noise_bench):

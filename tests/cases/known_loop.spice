@@ -25,3 +25,14 @@ ROCM VOCM VSS 1k
 .subckt compensation G VSS
 C1 G VSS 10p
 .ends
+
+* the load stage, which the deck puts behind the network
+.subckt agc_stage VDD VSS INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM
+RIREF IREF VSS 10k
+RV VICM VSS 1k
+RO VOCM VSS 1k
+RP OUTP VSS 1k
+RN OUTN VSS 1k
+RINP INP VSS 1meg
+RINN INN VSS 1meg
+.ends

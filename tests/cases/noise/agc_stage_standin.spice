@@ -4,6 +4,9 @@ RREF IREF VSS 10k
 VCM VICM VSS 0.5
 VOC VOCM VSS 0.5
 
+* input capacitance, which the network's capacitors divide against
+CINP INP VSS {standin_cin}
+CINN INN VSS {standin_cin}
 RINP INP IP {standin_rin}
 RINN INN IN {standin_rin}
 
