@@ -1,6 +1,5 @@
 """Writes the interstage network's layout from its primitive records: a row of three cells and their buses."""
 
-import argparse
 import importlib.util
 import sys
 from pathlib import Path
@@ -34,14 +33,7 @@ def build(cells=floorplan.ROOT / "cells"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 layouts/agc_couple.py")
-    parser.add_argument("--out", default=str(floorplan.ROOT / "build" / "stage" / f"{NAME}.gds"))
-    args = parser.parse_args(argv)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write(str(out))
-    print(f"{NAME}: {out}")
-    return 0
+    return floorplan.main(argv, NAME, build)
 
 
 if __name__ == "__main__":

@@ -274,14 +274,15 @@ def assemble(name, cells, shapes):
     return layout
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 layouts/agc_stage.py")
-    parser.add_argument("--out", default=str(ROOT / "build" / "stage" / f"{NAME}.gds"))
+def main(argv=None, name=NAME, draw=build):
+    """Writes the layout that draw() returns into build/stage/NAME.gds, or --out."""
+    parser = argparse.ArgumentParser(prog=f"python3 layouts/{name}.py")
+    parser.add_argument("--out", default=str(ROOT / "build" / "stage" / f"{name}.gds"))
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    build().write(str(out))
-    print(f"{NAME}: {out}")
+    draw().write(str(out))
+    print(f"{name}: {out}")
     return 0
 
 
