@@ -10,9 +10,9 @@ from scipy.interpolate import PchipInterpolator
 
 # run as a script from the project's root, or imported as measure.NAME by the tests
 if __package__:
-    from .records import MeasureError, read_table
+    from .records import MeasureError, read_table, report
 else:
-    from records import MeasureError, read_table
+    from records import MeasureError, read_table, report
 
 SWEEP = "gain_sweep.txt"
 SWEEP_COLUMNS = ("vagc", "gain_db", "vocm", "idd")
@@ -105,15 +105,7 @@ def main(argv=None):
     if arguments.steps < 2:
         parser.error("--steps must be at least 2")
 
-    try:
-        values = figures(arguments.folder, arguments.steps)
-    except MeasureError as error:
-        print(f"gain.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("gain.py", lambda: figures(arguments.folder, arguments.steps))
 
 
 if __name__ == "__main__":

@@ -9,9 +9,9 @@ import numpy as np
 
 # run as a script from the project's root, or imported as measure.NAME by the tests
 if __package__:
-    from .records import MeasureError, read_table
+    from .records import MeasureError, read_table, report
 else:
-    from records import MeasureError, read_table
+    from records import MeasureError, read_table, report
 
 RECORD = "hd3_record.txt"
 RECORD_COLUMNS = ("time", "vdiff", "vin")
@@ -109,15 +109,7 @@ def main(argv=None):
     if not np.isfinite(arguments.amplitude) or arguments.amplitude <= 0:
         parser.error("--amplitude must be a positive number of V")
 
-    try:
-        values = figures(arguments.folder, arguments.frequency, arguments.amplitude)
-    except MeasureError as error:
-        print(f"hd3.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("hd3.py", lambda: figures(arguments.folder, arguments.frequency, arguments.amplitude))
 
 
 if __name__ == "__main__":

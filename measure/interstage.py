@@ -9,9 +9,9 @@ from pathlib import Path
 
 # run as a script from the project's root, or imported as measure.NAME by the tests
 if __package__:
-    from .records import MeasureError
+    from .records import MeasureError, report
 else:
-    from records import MeasureError
+    from records import MeasureError, report
 
 RECORD = "interstage_noise.txt"
 NETWORK = "xnet"
@@ -80,15 +80,7 @@ def main(argv=None):
                         default=Path(os.environ.get("SIGNOFF_DIR") or "."),
                         help="the run's folder (default $SIGNOFF_DIR, else the current folder)")
     arguments = parser.parse_args(argv)
-    try:
-        values = figures(arguments.folder)
-    except MeasureError as error:
-        print(f"interstage.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("interstage.py", lambda: figures(arguments.folder), decimals=4)
 
 
 if __name__ == "__main__":

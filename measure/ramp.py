@@ -9,9 +9,9 @@ import numpy as np
 
 # run as a script from the project's root, or imported as measure.NAME by the tests
 if __package__:
-    from .records import MeasureError, read_table
+    from .records import MeasureError, read_table, report
 else:
-    from records import MeasureError, read_table
+    from records import MeasureError, read_table, report
 
 STATIC = "ramp_static.txt"
 STATIC_COLUMNS = ("vagc", "vocm")
@@ -94,15 +94,7 @@ def main(argv=None):
     if arguments.down_at <= arguments.up_at:
         parser.error("--down-at must come after --up-at")
 
-    try:
-        values = figures(arguments.folder, arguments.up_at, arguments.down_at)
-    except MeasureError as error:
-        print(f"ramp.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("ramp.py", lambda: figures(arguments.folder, arguments.up_at, arguments.down_at))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """The table reader that the post scripts share, for files written by ngspice's wrdata."""
 
+import sys
+
 import numpy as np
 
 
@@ -35,3 +37,19 @@ def read_table(path, columns):
             raise MeasureError(f"{path.name} line {number} holds nan or inf: '{' '.join(fields)}'")
         rows.append(values)
     return np.array(rows).T, [number for number, _ in lines[1:]]
+
+
+def report(script, compute, decimals=3):
+    """Prints the figures that compute() returns as "name = value", or the script's one-line refusal.
+
+    Returns the script's exit status: 0, or 1 when compute() refuses its records."""
+    try:
+        values = compute()
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value:.{decimals}f}")
+    return 0
+

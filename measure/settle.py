@@ -9,9 +9,9 @@ import numpy as np
 
 # run as a script from the project's root, or imported as measure.NAME by the tests
 if __package__:
-    from .records import MeasureError, read_table
+    from .records import MeasureError, read_table, report
 else:
-    from records import MeasureError, read_table
+    from records import MeasureError, read_table, report
 
 # file stem of each end of the control range, and its name in messages
 ENDS = {"max_gain": "maximum gain", "min_gain": "minimum gain"}
@@ -193,15 +193,7 @@ def main(argv=None):
     if not np.isfinite(arguments.step_at) or arguments.step_at - arguments.ramp_end < HOLD_AFTER_RAMP * (1 - 1e-9):
         parser.error(f"--step-at must be at least {HOLD_AFTER_RAMP * 1e6:.3g} us after --ramp-end")
 
-    try:
-        values = figures(arguments.folder, arguments.ramp_end, arguments.step_at)
-    except MeasureError as error:
-        print(f"settle.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("settle.py", lambda: figures(arguments.folder, arguments.ramp_end, arguments.step_at))
 
 
 if __name__ == "__main__":

@@ -9,10 +9,10 @@ import numpy as np
 
 # run as a script from the project's root, or imported as measure.NAME by the tests
 if __package__:
-    from .records import MeasureError, read_table
+    from .records import MeasureError, read_table, report
     from .settle import HOLD_AFTER_RAMP, started
 else:
-    from records import MeasureError, read_table
+    from records import MeasureError, read_table, report
     from settle import HOLD_AFTER_RAMP, started
 
 RECORD = "startup_{index}_tran.txt"
@@ -92,15 +92,7 @@ def main(argv=None):
     if not np.isfinite(arguments.ramp_end) or arguments.ramp_end <= 0:
         parser.error("--ramp-end must be a positive number of seconds")
 
-    try:
-        values = figures(arguments.folder, arguments.count, arguments.ramp_end)
-    except MeasureError as error:
-        print(f"startup.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("startup.py", lambda: figures(arguments.folder, arguments.count, arguments.ramp_end))
 
 
 if __name__ == "__main__":
