@@ -102,13 +102,7 @@ def end_figures(folder, end, ramp_end, step_at):
     (vagc, op_vocm, op_vicm, op_idd), _ = read_table(folder / operating_point, OPERATING_POINT_COLUMNS)
 
     # records
-    rise = np.diff(time)
-    if np.any(rise <= 0):
-        row = np.flatnonzero(rise <= 0)[0] + 1
-        raise MeasureError(f"{record} line {numbers[row]}: the time {time[row]:.10g} s does not rise "
-                           f"from {time[row - 1]:.10g} s")
-    if time[0] > ramp_end:
-        raise MeasureError(f"{record} starts at {time[0]:.6g} s, after the ramp's end at {ramp_end:.6g} s")
+    from_ramp(record, time, numbers, ramp_end)
     if time[-1] < step_at + HOLD_AFTER_STEP:
         raise MeasureError(f"{record} ends at {time[-1]:.6g} s, less than {HOLD_AFTER_STEP * 1e6:.3g} us "
                            f"after the step at {step_at:.6g} s")
@@ -127,6 +121,17 @@ def end_figures(folder, end, ramp_end, step_at):
     overshoot = overshoot_percent(time, vocm, step_at, name)
 
     return settle, overshoot, differences
+
+
+def from_ramp(record, time, numbers, ramp_end):
+    """Refuses a record whose time does not rise, or that starts after the supply ramp's end."""
+    rise = np.diff(time)
+    if np.any(rise <= 0):
+        row = np.flatnonzero(rise <= 0)[0] + 1
+        raise MeasureError(f"{record} line {numbers[row]}: the time {time[row]:.10g} s does not rise "
+                           f"from {time[row - 1]:.10g} s")
+    if time[0] > ramp_end:
+        raise MeasureError(f"{record} starts at {time[0]:.6g} s, after the ramp's end at {ramp_end:.6g} s")
 
 
 def started(time, vocm, vicm, idd, working, ramp_end, settled_by, name, words, still=STILL_BEFORE_STEP):

@@ -10,10 +10,10 @@ import numpy as np
 # run as a script from the project's root, or imported as measure.NAME by the tests
 if __package__:
     from .records import MeasureError, read_table, report
-    from .settle import HOLD_AFTER_RAMP, started
+    from .settle import HOLD_AFTER_RAMP, from_ramp, started
 else:
     from records import MeasureError, read_table, report
-    from settle import HOLD_AFTER_RAMP, started
+    from settle import HOLD_AFTER_RAMP, from_ramp, started
 
 RECORD = "startup_{index}_tran.txt"
 RECORD_COLUMNS = ("time", "vocm", "vicm", "idd")
@@ -44,13 +44,7 @@ def run_figures(folder, index, ramp_end):
         raise MeasureError(f"{operating_point} holds V_AGC = {vagc[0]:.6g} V, outside the control range")
     if op_idd[0] <= 0:
         raise MeasureError(f"{operating_point} holds a supply current of {op_idd[0]:.6g} A, not above zero")
-    rise = np.diff(time)
-    if np.any(rise <= 0):
-        row = np.flatnonzero(rise <= 0)[0] + 1
-        raise MeasureError(f"{record} line {numbers[row]}: the time {time[row]:.10g} s does not rise "
-                           f"from {time[row - 1]:.10g} s")
-    if time[0] > ramp_end:
-        raise MeasureError(f"{record} starts at {time[0]:.6g} s, after the ramp's end at {ramp_end:.6g} s")
+    from_ramp(record, time, numbers, ramp_end)
     if time[-1] - ramp_end < HOLD_AFTER_RAMP * (1 - 1e-9):
         raise MeasureError(f"{record} ends at {time[-1]:.6g} s, less than {HOLD_AFTER_RAMP * 1e6:.3g} us "
                            f"after the ramp's end")
