@@ -4,7 +4,7 @@ Design review
 The plan of the forward-AGC stage went through two reviews before any of the stage was built, and
 the changes made during the first schematic study went through a third and a fourth. The HD3
 rework went through a fifth. The signed-off stage was then reviewed in a strip, and the interstage
-network that came out of that went through a review of its own. The benches built since (noise, settle, CM loop) and the larger
+network that came out of that went through a review of its own, as did the plan of the CM loop rework. The benches built since (noise, settle, CM loop) and the larger
 MCC (300/20, for phase margin) were not reviewed again. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part
 that is not built yet is named as such, and its case stands in ``signoff/pending``.
 
@@ -577,3 +577,107 @@ as load (at least 48.0 degrees of phase margin, 2.2 degrees less than with 0.5 p
 as little as 3.8 mV of V_DS beyond V_DS,sat at ss, 85 C, 1.08 V with 18 uA, with or without the
 network. The reviewer did not run mismatch, the V_AGC ramp or noise at 12 dB of reduction.
 
+
+The CM loop rework
+------------------
+
+The rework's plan (the section CM loop rework of the stage notes, as first written, before its
+trade table and the runs of RZ) went to a reviewer with no part in it, with the requirements and
+the plan. The reviewer built a model of the plan's first candidate from its device list: two
+stages in a strip, each on its own supply and IREF, the network at each input, 1.2 pF per side
+after the second stage, and 0.74 pF on each output and 2.3 pF on node A for the wiring. It ran DC
+sweeps of V_AGC at the five process corners at -20 and 85 C with the resistor models typical and
+high at 1.08 V and typical and low at 1.32 V, the gain at 10 MHz, the loop gain by double
+injection at both ends of V_AGC, start-up at V_AGC = -0.4, -0.1 and +0.3 V, 10 us ramps of V_AGC,
+and 40 mismatch seeds at each of four conditions. It did not run HD3, noise, the linearity fit,
+two-stage settling, the CM step or extraction. Its model read within 0.2 dB, 0.01 us and 0.001 mA
+of three of the plan's figures.
+
+The plan as reviewed gave the network's capacitor as 20/5 per side, where it is 1000/5 in 50
+units, and did not give the pins' conditions, so the reviewer took an AGC common mode of 0.30 V
+and V_AGC from -0.4 to +0.3 V. Its network loaded the stage far less than the real one, and lost
+about 22 dB between one stage's output and the next one's pin, about what a single 20/5 unit
+(0.27 pF) into the next stage's 2 pF loses by hand calculation (-18.5 dB) before the bias
+resistors' share. Both were corrected in
+the plan. Nothing of the rework is built yet, so the last column names the row or run that will
+cover each finding on the built stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - In mid-range at the cold, slow-nfet points the steering tail MST runs short of V_SD, the
+       steered sum dips below the fixed tail and MTC runs dry. At sf, -20 C, 1.08 V, 20 uA, the
+       resistor models high and an AGC common mode of 0.35 V: MST 27.7 uA at V_AGC = 0 against
+       48 uA nominal, MTC off, CMO at 0.022 V, the output CM 72.5 mV low and the gain
+       non-monotonic. At 0.30 V the worst of 40 seeds left MTC 24.9 uA, at 0.32 V 7.0 uA.
+     - high
+     - The AGC common mode of 0.35 V and 0.32 V is outside the pin table's 0.23 to 0.27 V, which
+       the plan now states. At 0.23 and 0.27 V without mismatch our gain bench read at most
+       0.88 mV of CM shift at sf, -20 C, 1.08 V with the resistor models high, on the schematic
+       of the first candidate with RX 37 um, RO 60 um and RZ 0.5 um. With 40 mismatch samples
+       of seed 1623 there at 0.25 V (``signoff sim studies/crossings.toml gain --schematic
+       --corner sf_rhigh --at vdd=1.08 --at temp=-20 --samples 40 --seed 1623``), the CM shift
+       was at most 1.01 mV (1.40 mV at 22 uA) and the range at least 28.03 dB (27.06 dB at
+       18 uA), so no sample lost the loop.
+       The build sizes the fixed tail from the smallest steered sum there under mismatch (plan,
+       open point 7).
+     - The 40-sample runs of the gain, settle and CM loop benches at the crossing corners (the
+       rework's fifth deliverable), and the ``_agc_cm`` rows at 0.23 and 0.27 V.
+   * - R2
+     - VOCM and VICM are both 10 uA into a resistor, so M1's V_DS follows the sheet resistance,
+       and the plan's 30 points hold no resistor corner. At fs, 85 C, 1.08 V with the resistor
+       models low: 8.87 dB of maximum gain and 20.82 dB of range at 18 uA, 9.99 and 22.08 dB at
+       20 uA. M1 has 0.08 to 0.115 V of V_DS at every 1.08 V point the reviewer ran. Removing the
+       wiring capacitance moved maximum gain by 0.06 dB, so the loss is DC headroom.
+     - high
+     - Confirmed on our bench: with RX 37 um, RO 60 um and RZ 0.5 um the schematic read 24.93 dB
+       of range (23.86 dB at 18 uA) and 1.81 dB of linearity at the low AGC common mode there. The
+       headroom budget is redone with the resistor corners before the build (plan, open points 1
+       and 6), weighing a VOCM that tracks the tail and M1's headroom.
+     - The crossing runs of every bench (the rework's sixth deliverable), and the gain rows at
+       the 30 points.
+   * - R3
+     - The phase margin fails at the maximum-gain end: 30.3 degrees, 7.2 dB of gain margin at
+       26.6 MHz at ff, -20 C, 1.32 V, 22 uA, the resistor and capacitor models high (46.5 degrees
+       with them typical), and 65.9 degrees at the minimum-gain end.
+     - high
+     - RZ shorter. The reviewer read 50.4 degrees with RZ at 1 um there (and 0.1 degrees at 4 um),
+       and our bench read 51.2 degrees with RZ at 0.5 um at typical models (plan, open point 2).
+     - The rows cm_loop_phase_margin and cm_loop_overshoot with their ``_iref`` rows, and the
+       crossing runs.
+   * - R4
+     - The supply current at 22 uA of IREF passes the limit with the resistor models low:
+       1.503 mA at fs, 85 C, 1.32 V (1.495 mA at ff there, 1.474 mA with typical models).
+     - medium
+     - The steered current comes down by a few percent or follows the resistors, against the
+       range that R2 leaves (plan, open point 5).
+     - The row supply_current_iref and the crossing runs.
+   * - R5
+     - The plan said the correction's path has no slow node. At start-up CMO slews from 0 to about
+       0.5 V on the error amplifier's 10 uA tail into MCC, and the outputs sit near the supply for
+       about 2 us: 3.28 us to settle within 5 mV at sf, -20 C, 1.08 V, V_AGC = -0.1 V, with the
+       resistor models high (2.72 us typical). This passes the 5 us row.
+     - low
+     - The plan's claim was corrected. R3 is fixed with RZ, not with a larger MCC, because
+       start-up time follows MCC.
+     - The start-up rows over V_AGC and the crossing runs of the start-up bench.
+   * - R6
+     - The error amplifier's tail MEt sits at the edge of triode at the cold points: 0.089 V of
+       V_SD against 0.084 V of V_dsat at ss, -20 C, 1.08 V with the resistor models high, V_AGC =
+       -0.4 V. ET is VOCM plus MEb's V_SG, and VOCM rises about 14% with those models.
+     - low
+     - Rechecked after the budget of R2, which moves VOCM. The loop gain there was still at
+       least 48 dB.
+     - The row cm_loop_gain at the 30 points and the crossing runs.
+
+The reviewer also noted that MSD has only 0.026 V of V_SD at fs, 85 C, 1.08 V and V_AGC = -0.4 V
+with an AGC common mode of 0.30 V, that the 10 us ramp read 11.6 to 17.5 mV at sf, -20 C,
+1.08 V in its model with that common mode (our bench read 30.5 mV there at 0.25 V), and that the
+resistor models' sheet resistance is set in the parameter files, not only in the rescap files.
