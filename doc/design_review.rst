@@ -598,9 +598,8 @@ units, and did not give the pins' conditions, so the reviewer took an AGC common
 and V_AGC from -0.4 to +0.3 V. Its network loaded the stage far less than the real one, and lost
 about 22 dB between one stage's output and the next one's pin, about what a single 20/5 unit
 (0.27 pF) into the next stage's 2 pF loses by hand calculation (-18.5 dB) before the bias
-resistors' share. Both were corrected in
-the plan. Nothing of the rework is built yet, so the last column names the row or run that will
-cover each finding on the built stage.
+resistors' share. Both were corrected in the plan. Nothing of the rework is built yet, so the
+last column names the row or run that will cover each finding on the built stage.
 
 .. list-table::
    :header-rows: 1
