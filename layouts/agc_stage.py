@@ -21,7 +21,7 @@ PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "AGCP", "AGCN", "IREF", "VIC
 # Each brings OUTP, S1 and INP out to met3 trunks on its left and OUTN, S2 and INN to the same
 # trunks mirrored on its right. The other cells sit in wings beside the column and in a row above
 # the met4 buses, one bus for each net, which run across the stage over the column.
-COLUMN = ["agc_direct", "agc_rl", "agc_rs", "agc_sinks", "loads_n_4x22", "agc_pair", "agc_re", "agc_tails"]
+COLUMN = ["agc_direct", "agc_rl", "agc_rs", "loads_n_4x22", "agc_pair", "agc_re", "agc_tails_cm", "agc_tails"]
 LEFT = ["agc_error", "agc_error_load", "agc_rz", "agc_mcc"]
 RIGHT = ["agc_bias", "agc_mrm", "agc_rx", "agc_ro", "agc_steer_bias"]
 UPPER = ["agc_steer_nd", "agc_steer", "agc_mq", "agc_steer_nq"]

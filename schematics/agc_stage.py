@@ -11,20 +11,22 @@ PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "AGCP", "AGCN", "IREF", "VIC
 # name, device, drain, gate, source, body, W (um, total), L (um)
 TRANSISTORS = [
     # bias
-    ("MB0", "nfet", "IREF", "IREF", "VSS", "VSS", 10, 1),
-    ("MB1", "nfet", "PB", "IREF", "VSS", "VSS", 10, 1),
-    ("MPB", "pfet", "PB", "PB", "VDD", "VDD", 20, 1),
-    ("MBS", "nfet", "PBS", "IREF", "VSS", "VSS", 10, 1),
+    ("MB0", "nfet", "IREF", "IREF", "VSS", "VSS", 20, 0.5),
+    ("MB1", "nfet", "PB", "IREF", "VSS", "VSS", 20, 0.5),
+    ("MPB", "pfet", "PB", "PB", "VDD", "VDD", 80, 1),
+    ("MBS", "nfet", "PBS", "IREF", "VSS", "VSS", 20, 0.5),
     ("MPBS", "pfet", "PBS", "PBS", "VDD", "VDD", 160, 4),
     # signal pair and split tails
     ("M1", "nfet", "OUTN", "INP", "S1", "VSS", 400, 0.5),
     ("M2", "nfet", "OUTP", "INN", "S2", "VSS", 400, 0.5),
-    ("MT1", "nfet", "S1", "IREF", "VSS", "VSS", 190, 1),
-    ("MT2", "nfet", "S2", "IREF", "VSS", "VSS", 190, 1),
+    ("MT1", "nfet", "S1", "IREF", "VSS", "VSS", 300, 0.5),
+    ("MT2", "nfet", "S2", "IREF", "VSS", "VSS", 300, 0.5),
+    ("MTC1", "nfet", "S1", "CMO", "VSS", "VSS", 200, 0.5),
+    ("MTC2", "nfet", "S2", "CMO", "VSS", "VSS", 200, 0.5),
     # direct path, diode path and the source-follower loads on node A
-    ("MP1", "pfet", "OUTP", "GD", "VDD", "VDD", 600, 2),
-    ("MP2", "pfet", "OUTN", "GD", "VDD", "VDD", 600, 2),
-    ("MQ", "pfet", "A", "GQ", "VDD", "VDD", 6400, 2),
+    ("MP1", "pfet", "OUTP", "GD", "VDD", "VDD", 720, 2),
+    ("MP2", "pfet", "OUTN", "GD", "VDD", "VDD", 720, 2),
+    ("MQ", "pfet", "A", "GQ", "VDD", "VDD", 2880, 1),
     ("MD1", "nfet", "A", "A", "OUTP", "VSS", 600, 0.35),
     ("MD2", "nfet", "A", "A", "OUTN", "VSS", 600, 0.35),
     # steering pair and its mirrors; the tail has its own long mirror so that it keeps its
@@ -32,26 +34,25 @@ TRANSISTORS = [
     ("MST", "pfet", "ST", "PBS", "VDD", "VDD", 384, 4),
     ("MSD", "pfet", "ND", "AGCP", "ST", "VDD", 800, 2),
     ("MSQ", "pfet", "NQ", "AGCN", "ST", "VDD", 800, 2),
-    ("MND", "nfet", "ND", "ND", "VSS", "VSS", 40, 1),
-    ("MNQ", "nfet", "NQ", "NQ", "VSS", "VSS", 40, 1),
-    ("MNDO", "nfet", "GD", "ND", "VSS", "VSS", 20, 1),
-    ("MNQO", "nfet", "GQ", "NQ", "VSS", "VSS", 20, 1),
-    ("MPDD", "pfet", "GD", "GD", "VDD", "VDD", 40, 2),
-    ("MPDQ", "pfet", "GQ", "GQ", "VDD", "VDD", 160, 2),
-    # common-mode loop: the error amplifier drives the sinks at the outputs directly, and RZ
-    # puts a zero in series with the capacitor MCC
-    ("MEt", "pfet", "ET", "PB", "VDD", "VDD", 10, 1),
-    ("MEa", "pfet", "EA", "CMS", "ET", "VDD", 100, 1),
-    ("MEb", "pfet", "CMO", "VOCM", "ET", "VDD", 100, 1),
-    ("MEl1", "nfet", "EA", "EA", "VSS", "VSS", 5, 1),
-    ("MEl2", "nfet", "CMO", "EA", "VSS", "VSS", 5, 1),
-    ("MCC", "nfet", "VSS", "CC", "VSS", "VSS", 300, 20),
-    ("MTN1", "nfet", "OUTP", "CMO", "VSS", "VSS", 300, 2),
-    ("MTN2", "nfet", "OUTN", "CMO", "VSS", "VSS", 300, 2),
+    ("MND", "nfet", "ND", "ND", "VSS", "VSS", 80, 1),
+    ("MNQ", "nfet", "NQ", "NQ", "VSS", "VSS", 80, 1),
+    ("MNDO", "nfet", "GD", "ND", "VSS", "VSS", 80, 1),
+    ("MNQO", "nfet", "GQ", "NQ", "VSS", "VSS", 80, 1),
+    ("MPDD", "pfet", "GD", "GD", "VDD", "VDD", 80, 2),
+    ("MPDQ", "pfet", "GQ", "GQ", "VDD", "VDD", 160, 1),
+    # common-mode loop: the error amplifier drives MTC1 and MTC2 beside the split tails, so that
+    # its correction flows through the pair and the steered current; RZ puts a zero in series
+    # with the capacitor MCC
+    ("MEt", "pfet", "ET", "PB", "VDD", "VDD", 40, 1),
+    ("MEa", "pfet", "EA", "CMS", "ET", "VDD", 16, 1),
+    ("MEb", "pfet", "CMO", "VOCM", "ET", "VDD", 16, 1),
+    ("MEl1", "nfet", "EA", "EA", "VSS", "VSS", 5, 2),
+    ("MEl2", "nfet", "CMO", "EA", "VSS", "VSS", 5, 2),
+    ("MCC", "nfet", "VSS", "CC", "VSS", "VSS", 150, 20),
     # references
-    ("MRI", "pfet", "VICM", "PB", "VDD", "VDD", 20, 1),
-    ("MRM", "nfet", "VICM", "VICM", "SREP", "VSS", 16, 0.5),
-    ("MRO", "pfet", "VOCM", "PB", "VDD", "VDD", 20, 1),
+    ("MRI", "pfet", "VICM", "PB", "VDD", "VDD", 40, 1),
+    ("MRM", "nfet", "VICM", "VICM", "SREP", "VSS", 8, 0.5),
+    ("MRO", "pfet", "VOCM", "PB", "VDD", "VDD", 40, 1),
 ]
 
 
@@ -64,13 +65,13 @@ def series(name, first, last, count, model, length):
 RESISTORS = [
     ("RE_0", "S1", "S2", "0p69", 0.7),
     ("RE_1", "S1", "S2", "0p69", 0.7),
-    *series("RL1", "VDD", "OUTP", 4, "0p69", 5.5),
-    *series("RL2", "VDD", "OUTN", 4, "0p69", 5.5),
-    *series("RS1", "OUTP", "CMS", 10, "0p35", 20.0),
-    *series("RS2", "OUTN", "CMS", 10, "0p35", 20.0),
-    ("RZ", "CMO", "CC", "0p69", 2.0),
-    ("RX", "SREP", "VSS", "0p69", 14.0),
-    ("RO", "VOCM", "VSS", "0p69", 33.0),
+    *series("RL1", "VDD", "OUTP", 8, "0p69", 5.5),
+    *series("RL2", "VDD", "OUTN", 8, "0p69", 5.5),
+    *series("RS1", "OUTP", "CMS", 2, "0p35", 30.0),
+    *series("RS2", "OUTN", "CMS", 2, "0p35", 30.0),
+    ("RZ", "CMO", "CC", "0p69", 0.7),
+    ("RX", "SREP", "VSS", "0p69", 37.0),
+    ("RO", "VOCM", "VSS", "0p69", 60.0),
 ]
 
 # pin offsets of the kit's symbols

@@ -34,7 +34,7 @@ def test_device_sizes_add_up_units():
 # the records of the stage's matched groups, and the devices of the schematic that stand alone
 STAGE_RECORDS = [
     "agc_pair", "agc_tails", "agc_bias", "agc_steer_bias", "agc_steer", "agc_steer_nd", "agc_steer_nq",
-    "agc_direct", "agc_mq", "agc_sinks", "agc_error", "agc_error_load", "agc_rl", "agc_rs", "loads_n_4x22",
+    "agc_direct", "agc_mq", "agc_tails_cm", "agc_error", "agc_error_load", "agc_rl", "agc_rs", "loads_n_4x22",
     "agc_mrm", "agc_mcc", "agc_re", "agc_rz", "agc_rx", "agc_ro",
 ]
 
@@ -97,7 +97,7 @@ def test_unit_width_one_grid_step_off_matches_nothing(step):
 
 @pytest.mark.parametrize("step", [-0.005, 0.005])
 def test_unit_length_one_grid_step_off_matches_nothing(step):
-    record = stage_record("agc_sinks")
+    record = stage_record("agc_tails_cm")
     record = replace(record, unit=replace(record.unit, l=record.unit.l + step))
 
     assert primitives_doc.stage_devices(record) == ""
@@ -142,7 +142,7 @@ def test_parallel_chain_is_not_a_series_one():
     chains = primitives_doc.resistor_chains()
 
     assert chains["RE"][2] == "parallel" and chains["RE"][3] == 2
-    assert chains["RL1"][2] == "series" and chains["RL1"][3] == 4
+    assert chains["RL1"][2] == "series" and chains["RL1"][3] == 8
     assert chains["RZ"][2] == "series" and chains["RZ"][3] == 1
 
 
