@@ -34,6 +34,10 @@ RESISTOR_PROBE = 0.1  # V
 
 QUARTER = 0.25
 
+# M1 against MT1 and MTC1 together at maximum gain; a larger gap means a deck that reads the
+# wrong devices, or another path at S1 that the law does not know
+BALANCE = 0.01
+
 # gain reduction of the noise bench's second point, and the bisection that finds it in the law
 REDUCTION_DB = 12.0
 REDUCTION_STEPS = 30
@@ -222,20 +226,22 @@ class Bias:
 
     At the maximum-gain end of V_AGC: i_q (M1's drain current), v_tail (V(S1)), the
     currents of MP1 (i_direct), MD1 (i_residual, which leakage keeps from zero at fs,
-    85 C) and the CM sink MTN1 (i_sink), and eta_pair (gmb/gm of M1). At the minimum-gain
-    end: i_load (I_D,max, MD1's current), i_leak (MP1's current), v_out (the output common
-    mode) and eta_load (gmb/gm of MD1). Both eta come from the .op, since the table holds no
-    body effect. At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
+    85 C), the fixed tail MT1 (i_tail) and the loop's tail MTC1 (i_cm_tail, which must
+    make up i_q with i_tail), and eta_pair (gmb/gm of M1). At the minimum-gain end: i_load
+    (I_D,max, MD1's current), i_leak (MP1's current), v_out (the output common mode) and
+    eta_load (gmb/gm of MD1). Both eta come from the .op, since the table holds no body
+    effect. At either: v_ocm (the VOCM pin, the loop's target). From the kit's resistor models
     at the point's temperature: r_e (half of the degeneration between the sources), r_load and
-    r_sense (one side each). Everything else comes from the device and noise tables at these currents,
-    from the sizes and mirror ratios of the device list, and from the gain bench's IREF and
-    V_AGC span."""
+    r_sense (one side each). Everything else comes from the device and noise tables at these
+    currents, from the sizes and mirror ratios of the device list, and from the gain bench's
+    IREF and V_AGC span."""
 
     i_q: float
     v_tail: float
     i_direct: float
     i_residual: float
-    i_sink: float
+    i_tail: float
+    i_cm_tail: float
     eta_pair: float
     i_load: float
     i_leak: float
@@ -260,7 +266,7 @@ def total(name, quantity):
     return " + ".join(vector(label, quantity) for label in unit_labels(name))
 
 
-MAXIMUM_FIELDS = ("iq", "vtail", "idirect", "iresidual", "isink", "etapair")
+MAXIMUM_FIELDS = ("iq", "vtail", "idirect", "iresidual", "itail", "icmtail", "etapair")
 MINIMUM_FIELDS = ("iload", "ileak", "vout", "vocm", "eta")
 
 
@@ -299,9 +305,10 @@ def bias_deck(corner, points, netlist, library):
             "let vtail = v(xdut.s1)",
             f"let idirect = {total('MP1', 'id')}",
             f"let iresidual = {total('MD1', 'id')}",
-            f"let isink = {total('MTN1', 'id')}",
+            f"let itail = {total('MT1', 'id')}",
+            f"let icmtail = {total('MTC1', 'id')}",
             f"let etapair = {vector(pair, 'gmbs')} / {vector(pair, 'gm')}",
-            f"echo \"maximum {number} $&iq $&vtail $&idirect $&iresidual $&isink $&etapair\"",
+            f"echo \"maximum {number} $&iq $&vtail $&idirect $&iresidual $&itail $&icmtail $&etapair\"",
             f"alter VAP dc={high:g}",
             f"alter VAN dc={low:g}",
             "op",
@@ -315,6 +322,12 @@ def bias_deck(corner, points, netlist, library):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def check_balance(point, i_q, i_tail, i_cm_tail):
+    if not math.isclose(i_q, i_tail + i_cm_tail, rel_tol=BALANCE):
+        raise SizingError(f"{point}: M1 carries {i_q * 1e6:.1f} uA but MT1 and MTC1 "
+                          f"{(i_tail + i_cm_tail) * 1e6:.1f} uA together")
 
 
 def read_rows(output, points, corner):
@@ -338,12 +351,13 @@ def read_rows(output, points, corner):
             raise SizingError(f"{point}: ngspice printed a row of the wrong length")
         if not all(math.isfinite(value) for value in maximum + minimum):
             raise SizingError(f"{point}: ngspice printed nan or inf")
-        i_q, v_tail, i_direct, i_residual, i_sink, eta_pair = maximum
+        i_q, v_tail, i_direct, i_residual, i_tail, i_cm_tail, eta_pair = maximum
+        check_balance(point, abs(i_q), abs(i_tail), abs(i_cm_tail))
         i_load, i_leak, v_out, v_ocm, eta = minimum[:len(MINIMUM_FIELDS)]
         values = dict(zip(kinds, minimum[len(MINIMUM_FIELDS):]))
         result[point] = Bias(
-            i_q=abs(i_q), v_tail=v_tail, i_direct=abs(i_direct), i_residual=abs(i_residual), i_sink=abs(i_sink),
-            eta_pair=eta_pair,
+            i_q=abs(i_q), v_tail=v_tail, i_direct=abs(i_direct), i_residual=abs(i_residual),
+            i_tail=abs(i_tail), i_cm_tail=abs(i_cm_tail), eta_pair=eta_pair,
             i_load=abs(i_load), i_leak=abs(i_leak), v_out=v_out, v_ocm=v_ocm, eta_load=eta,
             r_e=group_resistance("RE", values) / 2,
             r_load=group_resistance("RL1", values),
@@ -431,52 +445,51 @@ class Stage:
 
 @dataclass(frozen=True)
 class Steering:
-    """Currents of one side's direct path, source-follower load and CM sink."""
+    """Currents of one side's direct path, source-follower load, pair and CM tail."""
 
     direct: float
     load: float
-    sink: float
+    pair: float
+    cm_tail: float
 
 
 def steering(bias, fraction):
     """The state with a fraction of the steered current on the load side, 0 at maximum gain.
 
     The mirrors are linear, so the direct path and the load move in proportion between
-    their currents at the two ends. The CM loop holds the outputs, so R_L and the pair keep
-    their currents and the sink takes up the rest."""
+    their currents at the two ends. The CM loop holds the outputs, so R_L keeps its current,
+    the pair carries whatever the steered current gains and MTC takes it beside the fixed
+    tail."""
     if not 0 <= fraction <= 1:
         raise ValueError(f"fraction {fraction:g} is outside 0 to 1")
     direct = bias.i_direct + fraction * (bias.i_leak - bias.i_direct)
     load = bias.i_residual + fraction * (bias.i_load - bias.i_residual)
-    sink = bias.i_sink + direct - bias.i_direct + load - bias.i_residual
-    if not sink > 0:
-        raise SizingError(f"the CM sinks would have to source {-sink * 1e6:.1f} uA at fraction {fraction:g}")
-    return Steering(direct, load, sink)
+    pair = bias.i_q + direct - bias.i_direct + load - bias.i_residual
+    cm_tail = pair - bias.i_tail
+    if not cm_tail > 0:
+        raise SizingError(f"the CM tails would have to source {-cm_tail * 1e6:.1f} uA at fraction {fraction:g}")
+    return Steering(direct, load, pair, cm_tail)
 
 
 def stage(point, bias, end, load_scale=1.0):
-    """The gain law at the "maximum" or "minimum" gain end of V_AGC.
-
-    The sink is read at its maximum-gain current at both ends; at the minimum-gain end the loads
-    swamp it."""
-    states = {"maximum": Steering(bias.i_direct, bias.i_residual, bias.i_sink),
-              "minimum": Steering(bias.i_leak, bias.i_load, bias.i_sink)}
-    if end not in states:
+    """The gain law at the "maximum" or "minimum" gain end of V_AGC."""
+    fractions = {"maximum": 0.0, "minimum": 1.0}
+    if end not in fractions:
         raise ValueError(f"end {end!r} is neither maximum nor minimum")
-    return steered_stage(point, bias, states[end], load_scale)
+    return steered_stage(point, bias, steering(bias, fractions[end]), load_scale)
 
 
 def steered_stage(point, bias, state, load_scale=1.0):
     """The gain law at one steering state.
 
-    G = (R_out || r_d) / (R_e + 1/gm) with R_out = R_L || r_o,MP || r_o,MTN || r_o,M (1 + gm R_e) || R_sense."""
-    pair = device_point("M1", point, bias.i_q, bias.v_out - bias.v_tail)
+    G = (R_out || r_d) / (R_e + 1/gm) with R_out = R_L || r_o,MP || r_o,M (1 + gm R_e) || R_sense.
+    The tails sit at the sources, so they add nothing at the outputs."""
+    pair = device_point("M1", point, state.pair, bias.v_out - bias.v_tail)
     direct = device_point("MP1", point, state.direct, point.vdd - bias.v_out)
     load = device_point("MD1", point, state.load, SATURATED, load_scale)
-    sink = device_point("MTN1", point, state.sink, bias.v_out)
 
     r_pair = (1 + pair.gm * bias.r_e) / pair.gds
-    r_out = 1 / (1 / bias.r_load + direct.gds + sink.gds + 1 / r_pair + 1 / bias.r_sense)
+    r_out = 1 / (1 / bias.r_load + direct.gds + 1 / r_pair + 1 / bias.r_sense)
     r_diode = 1 / (load.gm * (1 + bias.eta_load))
     gain = parallel(r_out, r_diode) / (bias.r_e + 1 / pair.gm)
     return Stage(pair.gm, r_out, r_diode, gain)
@@ -539,22 +552,22 @@ def noise(point, bias, state=None):
     the noise table at its own current. Noise currents at the outputs reach the input through
     the pair's transconductance gm / (1 + (1 + eta) gm R_e), where eta is the pair's gmb/gm:
     the sources of M1 and M2 move with the signal, and their bodies do not. For the same reason
-    the degeneration and the tails reach the input through 1 + eta. The transistors' r_o are
-    not thermal, so only R_L and R_sense count as resistors at the outputs."""
+    the degeneration and both kinds of tail reach the input through 1 + eta. The transistors'
+    r_o are not thermal, so only R_L and R_sense count as resistors at the outputs."""
     if state is None:
-        state = Steering(bias.i_direct, bias.i_residual, bias.i_sink)
+        state = steering(bias, 0.0)
     four_kt = 4 * BOLTZMANN * (point.temp + ZERO_CELSIUS)
     pair_vds = bias.v_out - bias.v_tail
-    pair = device_point("M1", point, bias.i_q, pair_vds)
+    pair = device_point("M1", point, state.pair, pair_vds)
     body = 1 + bias.eta_pair
     transconductance = pair.gm / (1 + body * pair.gm * bias.r_e)
 
     terms = {
         "degeneration": four_kt * 2 * bias.r_e * body**2,
-        "pair": 2 * drain_noise("M1", point, bias.i_q, pair_vds) / pair.gm**2,
-        "split tails": 2 * drain_noise("MT1", point, bias.i_q, bias.v_tail) * (bias.r_e * body)**2,
+        "pair": 2 * drain_noise("M1", point, state.pair, pair_vds) / pair.gm**2,
+        "split tails": 2 * drain_noise("MT1", point, bias.i_tail, bias.v_tail) * (bias.r_e * body)**2,
+        "CM tails": 2 * drain_noise("MTC1", point, state.cm_tail, bias.v_tail) * (bias.r_e * body)**2,
         "direct path": 2 * drain_noise("MP1", point, state.direct, point.vdd - bias.v_out) / transconductance**2,
-        "CM sinks": 2 * drain_noise("MTN1", point, state.sink, bias.v_out) / transconductance**2,
         "source followers": 2 * drain_noise("MD1", point, state.load, SATURATED) / transconductance**2,
         "loads and sense": 2 * four_kt * (1 / bias.r_load + 1 / bias.r_sense) / transconductance**2,
     }
@@ -606,6 +619,18 @@ def worst_window(windows):
     return min(windows, key=lambda point: windows[point].margin)
 
 
+def least(values):
+    """The point with the least value."""
+    return min(values, key=values.get)
+
+
+def least_cm_tail(results):
+    """The point with the least CM tail current at either end of V_AGC, and that current."""
+    currents = {point: min(figure.cm_tail) for point, figure in results.items()}
+    point = least(currents)
+    return point, currents[point]
+
+
 def below(values, limit):
     """Points whose value falls below the limit, lowest first."""
     return sorted((point for point in values if values[point] < limit), key=lambda point: values[point])
@@ -621,6 +646,7 @@ class Figures:
     window: Window
     range_db: float
     quarter_range_db: float
+    cm_tail: tuple
 
 
 def figures(point, bias):
@@ -633,6 +659,7 @@ def figures(point, bias):
         window=window(point, bias),
         range_db=gain_range_db(point, bias),
         quarter_range_db=gain_range_db(point, bias, QUARTER),
+        cm_tail=(steering(bias, 0.0).cm_tail, steering(bias, 1.0).cm_tail),
     )
 
 
@@ -650,6 +677,7 @@ def report(results, nominal, range_min):
     lines.append(f"  window              {typical.window.floor:.3f} to {typical.window.ceiling:.3f} V, "
                  f"target {typical.window.target:.3f} V")
     lines.append(f"  range               {typical.range_db:.1f} dB, {typical.quarter_range_db:.1f} dB with the load W at a quarter")
+    lines.append(f"  CM tail             {typical.cm_tail[0] * 1e6:.0f} uA at maximum gain, {typical.cm_tail[1] * 1e6:.0f} uA at minimum")
     lines.append("")
 
     header = (f"{'point':<18}{'G_max':>7}{'overload':>9}{'v_n':>6}{'R_n':>6}{'rise':>6}{'slope':>7}"
@@ -672,13 +700,15 @@ def report(results, nominal, range_min):
     lines.append(f"Worst window: {worst}, margin {points[worst].window.margin * 1e3:.0f} mV")
     quarter = {point: figure.quarter_range_db for point, figure in points.items()}
     failing = below(quarter, range_min)
-    lowest = min(quarter, key=quarter.get)
+    lowest = least(quarter)
     if failing:
         listed = ", ".join(f"{point} ({quarter[point]:.1f} dB)" for point in failing)
         lines.append(f"Quarter-W range below {range_min:g} dB at {len(failing)} of {len(quarter)} points: {listed}")
     else:
         lines.append(f"Quarter-W range below {range_min:g} dB at none of the {len(quarter)} points; "
                      f"lowest {quarter[lowest]:.1f} dB at {lowest}")
+    starved, current = least_cm_tail(points)
+    lines.append(f"Least CM tail current: {current * 1e6:.0f} uA at {starved}")
     return "\n".join(lines)
 
 
