@@ -24,6 +24,12 @@ XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
 XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
 XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
+* the load stage drives a third stage in turn, as in a strip, so that its gain at 10 MHz, and with
+* it the Miller part of its input capacitance, are those of a loaded stage
+XTERMN LOUTP LOUTN TERMP TERMN VICMT 0 agc_couple
+ITERM VDDL IREFT {iref}
+XTERM VDDL 0 TERMP TERMN TOUTP TOUTN AGCP AGCN IREFT VICMT VOCMT agc_stage
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -25,6 +25,12 @@ XDUT VDD 0 INP INN OUTP OUTN AGCP AGCN IREF VICM VOCM agc_stage
 XNEXT OUTP OUTN LOADP LOADN VICML 0 agc_couple
 XLOAD VDDL 0 LOADP LOADN LOUTP LOUTN AGCP AGCN IREFL VICML VOCML agc_stage
 
+* the load stage drives a third stage in turn, as in a strip, so that its gain at 10 MHz, and with
+* it the Miller part of its input capacitance, are those of a loaded stage
+XTERMN LOUTP LOUTN TERMP TERMN VICMT 0 agc_couple
+ITERM VDDL IREFT {iref}
+XTERM VDDL 0 TERMP TERMN TOUTP TOUTN AGCP AGCN IREFT VICMT VOCMT agc_stage
+
 * interp puts the saved points on the tstep grid from tstart + tstep to tstop, so the record
 * holds exactly periods * points samples. HD3 depends on the largest internal step, not on the
 * saved grid, and a coarse step reads it optimistic: T/64 reads 0.065 dB below T/512, T/128 0.015 dB.

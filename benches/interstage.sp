@@ -25,6 +25,12 @@ VSENSEN OUTN NETN 0
 XNET NETP NETN NEXTP NEXTN VICMN 0 agc_couple
 XNEXT VDDN 0 NEXTP NEXTN NOUTP NOUTN AGCP AGCN IREFN VICMN VOCMN agc_stage
 
+* the load stage drives a third stage in turn, as in a strip, so that its gain at 10 MHz, and with
+* it the Miller part of its input capacitance, are those of a loaded stage
+XTERMN NOUTP NOUTN TERMP TERMN VICMT 0 agc_couple
+ITERM VDDN IREFT {iref}
+XTERM VDDN 0 TERMP TERMN TOUTP TOUTN AGCP AGCN IREFT VICMT VOCMT agc_stage
+
 * Copies of the network on sources of their own, at the operating point's voltages. With both
 * sides driven together no current flows in the capacitors, so PLATE carries the wells' load
 * alone; with only the gate side driven, PLATEIN carries the capacitors' current.

@@ -21,8 +21,8 @@ TRANSISTORS = [
     ("M2", "nfet", "OUTP", "INN", "S2", "VSS", 400, 0.5),
     ("MT1", "nfet", "S1", "IREF", "VSS", "VSS", 300, 0.5),
     ("MT2", "nfet", "S2", "IREF", "VSS", "VSS", 300, 0.5),
-    ("MTC1", "nfet", "S1", "CMO", "VSS", "VSS", 200, 0.5),
-    ("MTC2", "nfet", "S2", "CMO", "VSS", "VSS", 200, 0.5),
+    ("MTC1", "nfet", "S1", "CMO", "VSS", "VSS", 400, 0.5),
+    ("MTC2", "nfet", "S2", "CMO", "VSS", "VSS", 400, 0.5),
     # direct path, diode path and the source-follower loads on node A
     ("MP1", "pfet", "OUTP", "GD", "VDD", "VDD", 720, 2),
     ("MP2", "pfet", "OUTN", "GD", "VDD", "VDD", 720, 2),
@@ -69,9 +69,9 @@ RESISTORS = [
     *series("RL2", "VDD", "OUTN", 8, "0p69", 5.5),
     *series("RS1", "OUTP", "CMS", 2, "0p35", 30.0),
     *series("RS2", "OUTN", "CMS", 2, "0p35", 30.0),
-    ("RZ", "CMO", "CC", "0p69", 0.7),
+    ("RZ", "CMO", "CC", "0p69", 1.5),
     ("RX", "SREP", "VSS", "0p69", 37.0),
-    ("RO", "VOCM", "VSS", "0p69", 60.0),
+    ("RO", "VOCM", "VSS", "0p69", 63.0),
 ]
 
 # pin offsets of the kit's symbols
