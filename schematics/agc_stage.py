@@ -67,9 +67,9 @@ RESISTORS = [
     ("RE_1", "S1", "S2", "0p69", 0.7),
     *series("RL1", "VDD", "OUTP", 8, "0p69", 5.5),
     *series("RL2", "VDD", "OUTN", 8, "0p69", 5.5),
-    *series("RS1", "OUTP", "CMS", 2, "0p35", 30.0),
-    *series("RS2", "OUTN", "CMS", 2, "0p35", 30.0),
-    ("RZ", "CMO", "CC", "0p69", 1.5),
+    *series("RS1", "OUTP", "CMS", 2, "0p35", 15.0),
+    *series("RS2", "OUTN", "CMS", 2, "0p35", 15.0),
+    ("RZ", "CMO", "CC", "0p69", 1.0),
     ("RX", "SREP", "VSS", "0p69", 37.0),
     ("RO", "VOCM", "VSS", "0p69", 63.0),
 ]
