@@ -598,8 +598,9 @@ units, and did not give the pins' conditions, so the reviewer took an AGC common
 and V_AGC from -0.4 to +0.3 V. Its network loaded the stage far less than the real one, and lost
 about 22 dB between one stage's output and the next one's pin, about what a single 20/5 unit
 (0.27 pF) into the next stage's 2 pF loses by hand calculation (-18.5 dB) before the bias
-resistors' share. Both were corrected in the plan. Nothing of the rework is built yet, so the
-last column names the row or run that will cover each finding on the built stage.
+resistors' share. Both were corrected in the plan. The last column named, before the build, the
+row or run that would cover each finding. The rework is now built (866c9e1), and each entry ends
+with what that row or run read on it after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -628,7 +629,10 @@ last column names the row or run that will cover each finding on the built stage
        The build sizes the fixed tail from the smallest steered sum there under mismatch (plan,
        open point 7).
      - The 40-sample runs of the gain, settle and CM loop benches at the crossing corners (the
-       rework's fifth deliverable), and the ``_agc_cm`` rows at 0.23 and 0.27 V.
+       rework's fifth deliverable), and the ``_agc_cm`` rows at 0.23 and 0.27 V. Built: MTC1
+       carries at least 96 uA at the 30 points (sizing report), the ``_agc_cm`` rows hold
+       (cm_shift_agc_cm 1.8 mV at worst), and the 40-sample runs are in the stage notes (CM loop
+       rework, Mismatch at the crossing corners).
    * - R2
      - VOCM and VICM are both 10 uA into a resistor, so M1's V_DS follows the sheet resistance,
        and the plan's 30 points hold no resistor corner. At fs, 85 C, 1.08 V with the resistor
@@ -641,7 +645,9 @@ last column names the row or run that will cover each finding on the built stage
        headroom budget is redone with the resistor corners before the build (plan, open points 1
        and 6), weighing a VOCM that tracks the tail and M1's headroom.
      - The crossing runs of every bench (the rework's sixth deliverable), and the gain rows at
-       the 30 points.
+       the 30 points. Built: gain_range 25.8 dB and gain_range_iref 25.0 dB at fs, 85 C, 1.08 V at
+       the 30 points; the crossing runs are in the stage notes (Crossings), where the models-low
+       hot corner is the one that misses.
    * - R3
      - The phase margin fails at the maximum-gain end: 30.3 degrees, 7.2 dB of gain margin at
        26.6 MHz at ff, -20 C, 1.32 V, 22 uA, the resistor and capacitor models high (46.5 degrees
@@ -650,14 +656,16 @@ last column names the row or run that will cover each finding on the built stage
      - RZ shorter. The reviewer read 50.4 degrees with RZ at 1 um there (and 0.1 degrees at 4 um),
        and our bench read 51.2 degrees with RZ at 0.5 um at typical models (plan, open point 2).
      - The rows cm_loop_phase_margin and cm_loop_overshoot with their ``_iref`` rows, and the
-       crossing runs.
+       crossing runs. Built: 48.1 degrees at ff, -20 C, 1.32 V and 11.5% (13.2% at 18 uA) at
+       worst, with RZ at 1.0 um and RS at 2 x 15 um per side (finding B3 below).
    * - R4
      - The supply current at 22 uA of IREF passes the limit with the resistor models low:
        1.503 mA at fs, 85 C, 1.32 V (1.495 mA at ff there, 1.474 mA with typical models).
      - medium
      - The steered current comes down by a few percent or follows the resistors, against the
        range that R2 leaves (plan, open point 5).
-     - The row supply_current_iref and the crossing runs.
+     - The row supply_current_iref and the crossing runs. Built: 1.489 mA at fs, 85 C, 1.32 V at
+       22 uA with typical resistors.
    * - R5
      - The plan said the correction's path has no slow node. At start-up CMO slews from 0 to about
        0.5 V on the error amplifier's 10 uA tail into MCC, and the outputs sit near the supply for
@@ -666,7 +674,8 @@ last column names the row or run that will cover each finding on the built stage
      - low
      - The plan's claim was corrected. R3 is fixed with RZ, not with a larger MCC, because
        start-up time follows MCC.
-     - The start-up rows over V_AGC and the crossing runs of the start-up bench.
+     - The start-up rows over V_AGC and the crossing runs of the start-up bench. Built: 2.13 us at
+       worst over the nine V_AGC values (2.42 us at 18 uA).
    * - R6
      - The error amplifier's tail MEt sits at the edge of triode at the cold points: 0.089 V of
        V_SD against 0.084 V of V_dsat at ss, -20 C, 1.08 V with the resistor models high, V_AGC =
@@ -674,9 +683,55 @@ last column names the row or run that will cover each finding on the built stage
      - low
      - Rechecked after the budget of R2, which moves VOCM. The loop gain there was still at
        least 48 dB.
-     - The row cm_loop_gain at the 30 points and the crossing runs.
+     - The row cm_loop_gain at the 30 points and the crossing runs. Built: cm_loop_gain is at
+       least 31.06 dB at the 30 points.
 
 The reviewer also noted that MSD has only 0.026 V of V_SD at fs, 85 C, 1.08 V and V_AGC = -0.4 V
 with an AGC common mode of 0.30 V, that the 10 us ramp read 11.6 to 17.5 mV at sf, -20 C,
 1.08 V in its model with that common mode (our bench read 30.5 mV there at 0.25 V), and that the
 resistor models' sheet resistance is set in the parameter files, not only in the rescap files.
+
+Findings at the build
+~~~~~~~~~~~~~~~~~~~~~
+
+The built second candidate was signed off before any change (ff06e54), and three rows that it met
+on the schematic missed after extraction. These are our own findings, from that run and from the
+runs at the worst points in the stage notes (CM loop rework, The build). No reviewer took part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1
+     - Every bench left the load stage's outputs open. An open stage has 19.6 dB of gain at
+       10 MHz at ff, 85 C, 1.08 V, where a stage in a strip has 15.8 dB (14.5 to 17.8 dB over the
+       30 points), so its Miller capacitance loaded XDUT more than any stage of a strip does: 3.13 pF at the load stage's input at ff, 85 C, 1.08 V
+       on the schematic. interstage_loss_max read 1.99 dB and gain_linearity 1.601 dB (1.717 dB at
+       18 uA) after extraction.
+     - high
+     - Every bench now lets the load stage drive a third stage through a third network, as in a
+       strip. This is a lighter load than before, and the one a strip gives; the open stage is
+       not a case of the strip.
+     - interstage_loss_max 1.25 dB and gain_linearity 1.36 dB (1.465 dB at 18 uA) at worst.
+   * - B2
+     - The layout's units are not the schematic's (MQ is 144 units of 20/1 in the layout and 30 of
+       96/1 in the schematic), so the kit's model reads them in other bins. cm_loop_gain fell from
+       31.23 dB on the schematic to 27.39 dB after extraction at fs, 85 C, 1.08 V.
+     - high
+     - MTC1 and MTC2 at 400/0.5, and RO at 63 um. The schematic is still split into units of up to
+       100 um, so every sizing step of the build was run on the extracted netlist.
+     - cm_loop_gain, 31.06 dB at worst.
+   * - B3
+     - With MTC at 400/0.5 and RZ at 1.5 um the phase margin missed at 7 of the 30 points, all
+       cold at 1.2 and 1.32 V: 35.5 degrees at ff, -20 C, 1.32 V (5632d29). MTC's gates put about
+       3 pF on CMO in front of RZ, and the sense strings with MEa's gate make a pole at CMS, and
+       both sat near the 13 to 16 MHz crossing there.
+     - high
+     - RZ at 1.0 um and RS at 2 x 15 um per side (about 35 kohm in place of 68 kohm). A smaller
+       error pair (8/1) also mended the margin but threw the ramp to 41 mV, so it was not kept.
+     - cm_loop_phase_margin, 48.1 degrees at worst; ramp_cm 28.9 mV.

@@ -480,8 +480,8 @@ def test_window_ceiling_reads_low(bias, nominal, simulated):
     assert -0.06 < error < 0
 
 
-@pytest.mark.xfail(strict=True, reason="known miss, the law reads the quarter-width range 1.58 dB low at tt "
-                                       "(30.49 against 32.08 dB), because the table holds L = 0.35, 0.7 and 2 um "
+@pytest.mark.xfail(strict=True, reason="known miss, the law reads the quarter-width range 1.54 dB low at tt "
+                                       "(30.02 against 31.56 dB), because the table holds L = 0.35, 0.7 and 2 um "
                                        "and V_DS up to 0.4 V only")
 def test_quarter_width_range(bias, nominal, quarter):
     # the output pole lowers the maximum gain by 0.65 dB at 10 MHz

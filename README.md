@@ -6,7 +6,7 @@ Each primitive is one placement record under `cells/`. The tiler draws it into G
 
 The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`). Its layout is drawn from the primitives by `layouts/agc_stage.py` (klayout.db) into `build/stage/agc_stage.gds`, and sign-off runs every bench on the extracted netlist. One stage cannot drive the next directly (its outputs sit at about 0.33 V, its inputs at about 0.7 V), so the interstage network `agc_couple` joins them: a pfet capacitor in each side with its well on the driving stage, and a bias resistor from the next stage's VICM. It is a cell of its own (`schematics/agc_couple.py`, `layouts/agc_couple.py`, records `agc_couple_cp`, `agc_couple_cn` and `agc_couple_rb`), signed off like the others.
 
-Every bench sets the stage between the neighbours it has in a strip: its inputs come through a network from a source at its own VOCM, and each output drives a second stage's input through another network. The benches and their post scripts:
+Every bench sets the stage between the neighbours it has in a strip: its inputs come through a network from a source at its own VOCM, and each output drives a second stage's input through another network, which in turn drives a third stage, so that the second stage is loaded as in a strip. The benches and their post scripts:
 
 | Bench | Deck | Post script | Figures |
 |---|---|---|---|
