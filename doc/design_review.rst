@@ -629,10 +629,12 @@ with what that row or run read on it after extraction.
        The build sizes the fixed tail from the smallest steered sum there under mismatch (plan,
        open point 7).
      - The 40-sample runs of the gain, settle and CM loop benches at the crossing corners (the
-       rework's fifth deliverable), and the ``_agc_cm`` rows at 0.23 and 0.27 V. Built: MTC1
-       carries at least 96 uA at the 30 points (sizing report), the ``_agc_cm`` rows hold
-       (cm_shift_agc_cm 1.8 mV at worst), and the 40-sample runs are in the stage notes (CM loop
-       rework, Mismatch at the crossing corners).
+       rework's fifth deliverable), and the ``_agc_cm`` rows at 0.23 and 0.27 V. Built: the fixed
+       tail stayed at 300/0.5, and MTC1 carries at least 96 uA at the 30 points without mismatch
+       (sizing report). The ``_agc_cm`` rows hold (cm_shift_agc_cm 1.8 mV at worst). In the
+       40-sample runs at sf with the models high, -20 C, 1.08 V the CM shift was at most 1.15 mV
+       and the loop gain at least 42.0 dB, so no sample lost the loop; MTC's own current under
+       mismatch was not printed (stage notes, CM loop rework, Mismatch at the crossing corners).
    * - R2
      - VOCM and VICM are both 10 uA into a resistor, so M1's V_DS follows the sheet resistance,
        and the plan's 30 points hold no resistor corner. At fs, 85 C, 1.08 V with the resistor
@@ -719,9 +721,11 @@ runs at the worst points in the stage notes (CM loop rework, The build). No revi
        not a case of the strip.
      - interstage_loss_max 1.25 dB and gain_linearity 1.36 dB (1.465 dB at 18 uA) at worst.
    * - B2
-     - The layout's units are not the schematic's (MQ is 144 units of 20/1 in the layout and 30 of
-       96/1 in the schematic), so the kit's model reads them in other bins. cm_loop_gain fell from
-       31.23 dB on the schematic to 27.39 dB after extraction at fs, 85 C, 1.08 V.
+     - cm_loop_gain fell from 31.23 dB on the schematic to 27.39 dB after extraction at fs,
+       85 C, 1.08 V. The DC figure does not depend on wiring capacitance, and the layout's units
+       are not the schematic's (MQ is 144 units of 20/1 in the layout and 30 of 96/1 in the
+       schematic), which the kit's model reads in other bins. Which device moves it was not
+       isolated.
      - high
      - MTC1 and MTC2 at 400/0.5, and RO at 63 um. The schematic is still split into units of up to
        100 um, so every sizing step of the build was run on the extracted netlist.
