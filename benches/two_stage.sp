@@ -30,8 +30,8 @@ XS2 VDD2 0 IN2P IN2N OUT2P OUT2N AGCP AGCN IREF2 VICM2 VOCM2 agc_stage
 XN3 OUT2P OUT2N IN3P IN3N VICM3 0 agc_couple
 XS3 VDD3 0 IN3P IN3N OUT3P OUT3N AGCP AGCN IREF3 VICM3 VOCM3 agc_stage
 
-* the load stage drives a third stage in turn, as in a strip, so that its gain at 10 MHz, and with
-* it the Miller part of its input capacitance, are those of a loaded stage
+* XS3, the second stage's load, drives a fourth stage in turn, as in a strip, so that its gain at
+* 10 MHz, and with it the Miller part of its input capacitance, are those of a loaded stage
 XTERMN OUT3P OUT3N TERMP TERMN VICMT 0 agc_couple
 ITERM VDD3 IREFT dc {iref} pwl(0 0 {ramp} {iref})
 XTERM VDD3 0 TERMP TERMN TOUTP TOUTN AGCP AGCN IREFT VICMT VOCMT agc_stage

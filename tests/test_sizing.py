@@ -308,7 +308,8 @@ def test_noise_at_maximum_gain(bias, nominal, simulated):
     law = sizing.noise(nominal, bias)
     four_kt = 4 * sizing.BOLTZMANN * (nominal.temp + sizing.ZERO_CELSIUS)
 
-    # within 0.1% at tt; the tails (L = 0.5 um) are read at the table's 0.35 um and land within 0.2 dB
+    # within 0.1% at tt on ff06e54's sizes; the tails (L = 0.5 um) are read at the table's 0.35 um
+    # and land within 0.2 dB
     assert law.density == pytest.approx(simulated["noise"], rel=0.2)
     assert law.resistance == pytest.approx(simulated["noise"] ** 2 / four_kt, rel=0.4)
 
@@ -354,7 +355,7 @@ def test_one_db_comparison_at_its_edges(law, bench, inside):
 
 def test_noise_bench_near_the_stage_alone(simulated, noise_bench):
     # The bench drives the pins through the network's 13 pF from an ideal source and loads the
-    # outputs with the next stage: 7.01 against 7.65 nV/rtHz at tt, 27 C, 1.2 V. A figure off by a
+    # outputs with the next stage: 7.01 against 7.65 nV/rtHz at tt, 27 C, 1.2 V on ff06e54's sizes. A figure off by a
     # factor of two reads far outside 10%; the pin referral itself is tested in test_noise_bench.py.
     assert noise_bench["vn_in_nv"] * 1e-9 == pytest.approx(simulated["noise"], rel=0.1)
 
@@ -376,7 +377,7 @@ def double_drain_noise(monkeypatch, device):
     monkeypatch.setattr(sizing, "drain_noise", doubled)
 
 
-# Doubling the pair's term (9% of the power) moves the total by 0.36 dB. The comparison with
+# On ff06e54's sizes, doubling the pair's term (9% of the power) moves the total by 0.36 dB. The comparison with
 # the bench sees that only because the budget already reads 0.75 dB above the bench, so the pair
 # is left to the comparison by terms.
 @pytest.mark.parametrize("device", ["MT1", "MP1", "MTC1"])
@@ -406,8 +407,8 @@ def test_steering_ends_and_cm_tail(bias):
 
 
 def test_steering_at_minimum_gain_against_ngspice(bias, simulated):
-    # the loop holds the outputs, so the pair takes up the steered current's change (0.0% at tt)
-    # and MTC all of it (0.14%)
+    # the loop holds the outputs, so the pair takes up the steered current's change (0.0% at tt
+    # on ff06e54's sizes) and MTC all of it (0.14%)
     minimum = sizing.steering(bias, 1)
     assert minimum.pair == pytest.approx(simulated["pair_minimum"], rel=0.01)
     assert minimum.cm_tail == pytest.approx(simulated["cm_tail_minimum"], rel=0.01)
@@ -469,7 +470,7 @@ def test_window(bias, nominal, simulated):
 
 
 def test_window_ceiling(bias, nominal, simulated):
-    # 29 mV low at tt, with MQ (L = 1 um) read at the table's 0.7 um
+    # 29 mV low at tt on ff06e54's sizes, with MQ (L = 1 um) read at the table's 0.7 um
     law = sizing.window(nominal, bias)
     assert law.ceiling == pytest.approx(nominal.vdd - simulated["vdsat_source"] - simulated["vgs_load"], abs=0.03)
 
