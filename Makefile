@@ -2,7 +2,15 @@ PYTHON := python3
 CONFIG := signoff/agc_stage.toml
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATICS := $(wildcard schematics/*.sch)
+SCHEMATICS := $(wildcard blocks/*/*.sch)
+
+# blocks, each built from its folder under blocks/
+BLOCKS :=
+include blocks/agc_stage/block.mk
+include blocks/agc_couple/block.mk
+
+# the configuration's [vars] that name folded netlists, left empty while they are extracted
+FOLDED_VARS := folded couple
 
 # project environment, first on PATH for every recipe and for what signoff starts
 VENV := .venv
@@ -12,23 +20,22 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BUILD_TOOLS := xschem ngspice magic netgen signoff
 TEST_TOOLS := xschem ngspice
 
-.PHONY: all views layouts netlists stage check signoff test clean tools test-tools
+.PHONY: all views layouts netlists blocks $(BLOCKS) check signoff test clean tools test-tools
 
 all: tools views check signoff
 
-views: layouts netlists stage
+views: layouts netlists blocks
 
 layouts: | $(INSTALLED)
 	$(PYTHON) -m agc_primitives.build
 
-# the stage and the interstage network from the primitives, and the stage's extracted netlist
-# with the parallel units folded
-stage: layouts netlists
-	$(PYTHON) layouts/agc_stage.py
-	$(PYTHON) layouts/agc_couple.py
-	signoff extract $(CONFIG) agc_stage agc_couple -D folded= -D couple= --to build/stage
-	$(PYTHON) -m agc_primitives.extracted build/stage/agc_stage.spice build/stage/agc_stage_folded.spice
-	$(PYTHON) -m agc_primitives.extracted build/stage/agc_couple.spice build/stage/agc_couple_folded.spice
+blocks: $(BLOCKS)
+
+# each block's layout from the primitives, and its extracted netlist with the parallel units folded
+$(BLOCKS): %: layouts netlists
+	$(PYTHON) blocks/$*/floorplan.py
+	signoff extract $(CONFIG_$*) $* $(foreach var,$(FOLDED_VARS),-D $(var)=) --to build/$*
+	$(PYTHON) -m agc_primitives.extracted build/$*/$*.spice build/$*/$*_folded.spice
 
 # xschem needs ~/.xschem, and runs started together can fail, so one at a time
 netlists:

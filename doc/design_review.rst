@@ -27,7 +27,7 @@ First review
      - R_out enters the gain law and the sizing code. The direct path sits at the rail with
        L = 1 um, M1 is wide, and the outputs are held near 0.37 V.
      - The gain rows at all 30 points on the schematic in sign-off (range 25.6 to 31.0 dB);
-       ``tests/test_sizing.py`` compares the law's maximum gain with ngspice (the law reads about
+       ``blocks/agc_stage/tests/test_sizing.py`` compares the law's maximum gain with ngspice (the law reads about
        3 dB low because of the device table, a listed miss).
    * - 2
      - The gain control works backwards: with the diode path on AGCP the gain rose with V_AGC,
@@ -35,7 +35,7 @@ First review
      - high
      - The sense is defined on the steering pair (gain falls as V_AGC rises), and the gain post
        script fails a run where the higher-gain end is not the low end of V_AGC.
-     - ``tests/test_measure_gain.py`` (a rising curve fails and names the end).
+     - ``blocks/agc_stage/tests/test_measure_gain.py`` (a rising curve fails and names the end).
    * - 3
      - The output window is the cold ceiling against the hot floor: 27 mV of window with a fixed
        0.25 V target.
@@ -43,14 +43,14 @@ First review
      - The steering pair left the output stack. The sizing code computes both bounds at all 30
        points with the characterised devices; it puts the target outside the window at fs,
        1.08 V, where the schematic still meets every gain row.
-     - ``agc_primitives/sizing.py`` and ``tests/test_sizing.py``; the gain and supply rows at all
+     - ``blocks/agc_stage/sizing.py`` and ``blocks/agc_stage/tests/test_sizing.py``; the gain and supply rows at all
        30 points.
    * - 4
      - The AGC sweep moves the steering current, about 430 mV of open-loop CM shift at sf, -20 C,
        1.08 V.
      - high
      - The CM loop holds the output common mode; its tail is set through a current mirror so that
-       it keeps its range at every corner (``doc/agc_stage.rst``).
+       it keeps its range at every corner (``blocks/agc_stage/notes.rst``).
      - cm_shift rows at 30 points (worst 3.0 mV) and under mismatch (worst 0.67 mV) on the
        schematic.
    * - 5
@@ -65,14 +65,14 @@ First review
      - high
      - Ten mismatch samples, 41 control steps, few wide units (at most 100 um each), a measured
        run-time table.
-     - ``doc/agc_stage.rst`` (Run time): 9 s a point on one core, 4.5 s of it loading models.
+     - ``blocks/agc_stage/notes.rst`` (Run time): 9 s a point on one core, 4.5 s of it loading models.
    * - 7
      - The quarter-width load may not fail gain_range.
      - medium
      - The design is not weakened. The fault is planted and the sizing code predicts the patched
        range at all 30 points.
      - The fault ``diode_quarter_width`` in sign-off, caught by gain_range at one point (22.9 dB at
-       fs, 85 C, 1.08 V); ``tests/test_sizing.py`` compares the predicted quarter-W range with
+       fs, 85 C, 1.08 V); ``blocks/agc_stage/tests/test_sizing.py`` compares the predicted quarter-W range with
        ngspice at tt (the law reads low, a listed miss).
    * - 8
      - "One dummy dropped" cannot be planted through a record.
@@ -83,7 +83,7 @@ First review
      - The direct-path noise term was half its value.
      - medium
      - Term corrected in the budget.
-     - ``tests/test_sizing.py`` compares each term of the budget with ngspice's per-device noise,
+     - ``blocks/agc_stage/tests/test_sizing.py`` compares each term of the budget with ngspice's per-device noise,
        and the total with the noise bench at tt, 27 C, 1.2 V, within 1 dB; the budget with the
        tails', the direct path's or the sinks' drain noise doubled fails the comparison.
    * - 10
@@ -98,7 +98,7 @@ Second review
 The second review read the plan and the specification and simulated nothing. When it was entered
 here the stage, its benches and its pin table did not exist, so none of these cases was run on a
 circuit.
-Cases 2 and 5 are numbers, and we recomputed them with short scripts under ``studies/``. The other
+Cases 2 and 5 are numbers, and we recomputed them with short scripts under ``blocks/agc_stage/studies/``. The other
 three are rules for benches and pins that are not built yet. Each rule is written below, and each
 case stands in ``signoff/pending`` until the part that carries it is built.
 
@@ -120,8 +120,8 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - The settle bench compares the settled output common mode, VICM and supply current with the
        working operating point at each end of the control range, and fails the run when one
        differs by more than 10 mV or 10%.
-     - ``measure/settle.py`` compares the three with an ``.op`` in every run of the settle bench;
-       ``tests/test_measure_settle.py`` has a dead-start record (outputs at VDD) that must fail,
+     - ``blocks/agc_stage/measure/settle.py`` compares the three with an ``.op`` in every run of the settle bench;
+       ``blocks/agc_stage/tests/test_measure_settle.py`` has a dead-start record (outputs at VDD) that must fail,
        and a copy of the deck with IREF never ramped failed on the stage.
    * - 2
      - About 21 steps over a common V_AGC sweep leave five points in the central 20 dB. With the
@@ -130,13 +130,13 @@ case stands in ``signoff/pending`` until the part that carries it is built.
        band edges between points.
      - high
      - The gain bench takes steps of 10 mV or less and its post script interpolates the curve to
-       both band edges before the fit. In ``studies/linearity_sampling.py`` 10 mV steps alone still
+       both band edges before the fit. In ``blocks/agc_stage/studies/linearity_sampling.py`` 10 mV steps alone still
        read 0.85 dB, while a cubic curve through the samples reads 1.30 dB from 10 mV steps and
        1.33 dB from 30 mV steps, so the interpolation is the part that matters.
-     - ``studies/linearity_sampling.py`` (figures above, from ``python3 -m studies.linearity_sampling``,
+     - ``blocks/agc_stage/studies/linearity_sampling.py`` (figures above, from ``python3 blocks/agc_stage/studies/linearity_sampling.py``,
        which takes the interpolated figure from the gain post script itself). The gain post script
-       ``measure/gain.py`` interpolates so, and its tests read 1.30 dB for this law from 10 mV
-       steps (``tests/test_measure_gain.py``).
+       ``blocks/agc_stage/measure/gain.py`` interpolates so, and its tests read 1.30 dB for this law from 10 mV
+       steps (``blocks/agc_stage/tests/test_measure_gain.py``).
    * - 3
      - Only V_AGC = V(AGCP) - V(AGCN) is defined. At 1.08 V and -20 C the PMOS steering pair needs
        its conducting gate below about 0.48 V, so AGCN at VDD/2 starves the steering tail, and a
@@ -145,7 +145,7 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - medium
      - The pin table states the permitted AGCP/AGCN common-mode range and the V_AGC end values.
        Every bench uses those end values, and the gain bench runs at both common-mode limits.
-     - The pin table in ``doc/agc_stage.rst`` states 0.25 V +- 20 mV and the end values, which
+     - The pin table in ``blocks/agc_stage/notes.rst`` states 0.25 V +- 20 mV and the end values, which
        every bench uses. The rows gain_max_agc_cm, gain_range_agc_cm, gain_linearity_agc_cm and
        cm_shift_agc_cm run the gain bench at 0.23 and 0.27 V at all 30 points in sign-off.
    * - 4
@@ -156,7 +156,7 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - Overshoot is the largest excursion past the final value on the side opposite the first peak,
        divided by the first peak's deviation from the final value. The settle bench's post script
        computes it so, with a test for a ringing and a well-damped response.
-     - ``measure/settle.py`` and ``tests/test_measure_settle.py`` (second-order responses of known
+     - ``blocks/agc_stage/measure/settle.py`` and ``blocks/agc_stage/tests/test_measure_settle.py`` (second-order responses of known
        damping either side of 25%, an overdamped one, a swing that returns to a small shift, and
        an ngspice RLC tank).
    * - 5
@@ -166,9 +166,9 @@ case stands in ``signoff/pending`` until the part that carries it is built.
      - high
      - The crossing runs include the kit's high and low resistor models at the slow and fast
        transistor corners for gain, noise and HD3, and a miss there is kept as a row.
-     - ``studies/noise_budget.py`` (9.8 and 11.0 nV/rtHz; it gives the plan's 6.3 nV/rtHz at the
+     - ``blocks/agc_stage/studies/noise_budget.py`` (9.8 and 11.0 nV/rtHz; it gives the plan's 6.3 nV/rtHz at the
        plan's point). The crossing runs of every bench on the extracted netlist, 40 points
-       (``doc/agc_stage.rst``, Crossings): noise at most 9.75 nV/rtHz (ff, resistors high,
+       (``blocks/agc_stage/notes.rst``, Crossings): noise at most 9.75 nV/rtHz (ff, resistors high,
        85 C, 1.32 V). The misses there are pending under ``crossings:``.
 
 Third review
@@ -196,7 +196,7 @@ that came out of it went to a fourth review.
      - high
      - The loop now corrects the outputs through small trim sources (MTP1, MTP2) right at the
        outputs, with the steering tail fixed, a 200/20 NMOS capacitor on CMO to VSS, and the
-       dominant pole at CMO (``doc/agc_stage.rst``).
+       dominant pole at CMO (``blocks/agc_stage/notes.rst``).
      - Start-up and 10 uA CM-step transients outside sign-off at eight corner, temperature and
        supply combinations and both control ends: all settled. The settle bench now runs in
        sign-off at all 30 points.
@@ -204,7 +204,7 @@ that came out of it went to a fourth review.
      - HD3 at minimum gain read -38.1 to -39.9 dBc at every point at -20 C: x = i_sig/I_D was
        0.39, and the tails at 0.136 V of V_DS delivered 447 uA and raised the signal current.
      - high
-     - Fixed by the HD3 rework (``doc/agc_stage.rst``): the loads now carry all of MQ's current,
+     - Fixed by the HD3 rework (``blocks/agc_stage/notes.rst``): the loads now carry all of MQ's current,
        384 uA or more at the 30 points.
      - The hd3 bench in sign-off at all 30 points on the extracted netlist (worst -47.3 dBc;
        -46.2 dBc on the schematic).
@@ -434,7 +434,7 @@ finding is kept here with the others because it is open in the same way.
      - Not fixed. The resistance is not in sign-off, because one gain run on that netlist takes
        about an hour on one core. The loss is at the maximum-gain end. Where the resistance
        that causes it sits was not traced.
-     - The gain deck with that netlist, run once outside CI (``doc/agc_stage.rst``, Layout).
+     - The gain deck with that netlist, run once outside CI (``blocks/agc_stage/notes.rst``, Layout).
        Pending as ``review:wire_resistance``.
 
 
@@ -466,7 +466,7 @@ benches.
        stage's VICM), a cell of its own with its own review (below). The pin table states the input
        common-mode range, VICM - 20 mV to VICM + 40 mV.
      - The two-stage bench's rows two_stage_gain_max, two_stage_gain_range, two_stage_tail_vds
-       (at least 121.8 mV) and two_stage_ocm at the 30 points; ``studies/input_cm.sp`` for the
+       (at least 121.8 mV) and two_stage_ocm at the 30 points; ``blocks/agc_stage/studies/input_cm.sp`` for the
        range.
    * - 12
      - Start-up misses 5 us inside the control range: 5.94, 9.04 and 11.18 us at V_AGC of -0.05,
@@ -487,7 +487,7 @@ benches.
        27 C, 1.2 V.
      - high
      - Not fixed here. The pin table states the fastest ramp that the stage accepts, 100 us.
-     - The ramp bench's row ramp_cm (381 mV at worst, pending) and ``studies/ramp_speed.toml``
+     - The ramp bench's row ramp_cm (381 mV at worst, pending) and ``blocks/agc_stage/studies/ramp_speed.toml``
        (27.5 mV at worst for 100 us).
    * - 15
      - The supply row holds only with an exact IREF: 1.537 mA at fs, 85 C, 1.32 V with 22 uA.
@@ -539,7 +539,7 @@ IREF of 18, 20 and 22 uA.
      - The figure is now taken with a stage driving the network, from the resistors' own shares of
        ``.noise``, and budgeted at 3 nV/rtHz, which keeps a stage at its 9 nV/rtHz within the
        10 nV/rtHz row.
-     - The row interstage_noise: 2.28 nV/rtHz at worst; ``tests/test_measure_interstage.py``
+     - The row interstage_noise: 2.28 nV/rtHz at worst; ``blocks/agc_couple/tests/test_measure_interstage.py``
        against a hand calculation.
    * - 3
      - C_c is 11.3 to 17.1 pF over the points, and at sf, -20 C it changes by 14.2% for 100 mV,
@@ -622,7 +622,7 @@ with what that row or run read on it after extraction.
        the plan now states. At 0.23 and 0.27 V without mismatch our gain bench read at most
        0.88 mV of CM shift at sf, -20 C, 1.08 V with the resistor models high, on the schematic
        of the first candidate with RX 37 um, RO 60 um and RZ 0.5 um. With 40 mismatch samples
-       of seed 1623 there at 0.25 V (``signoff sim studies/crossings.toml gain --schematic
+       of seed 1623 there at 0.25 V (``signoff sim blocks/agc_stage/studies/crossings.toml gain --schematic
        --corner sf_rhigh --at vdd=1.08 --at temp=-20 --samples 40 --seed 1623``), the CM shift
        was at most 1.01 mV (1.40 mV at 22 uA) and the range at least 28.03 dB (27.06 dB at
        18 uA), so no sample lost the loop.

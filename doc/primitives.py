@@ -1,26 +1,15 @@
 """Writes doc/primitives.rst, the table of primitive sizes, from the records under cells/."""
 
-import importlib.util
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "blocks")]
 
+from agc_couple import schematic as couple  # noqa: E402
 from agc_primitives import tiler  # noqa: E402
 from agc_primitives.placement import load_cells  # noqa: E402
-
-
-
-def schematic_module(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_schematic", ROOT / "schematics" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-stage = schematic_module("agc_stage")
-couple = schematic_module("agc_couple")
+from agc_stage import schematic as stage  # noqa: E402
 
 HEADER = """\
 Primitive sizes

@@ -4,26 +4,26 @@ A Python library (`agc_primitives`) that compiles matched SKY130 layout primitiv
 
 Each primitive is one placement record under `cells/`. The tiler draws it into GDS with klayout.db and the netlister writes its SPICE subcircuit, both from the same record, so LVS between the two checks the tiler against the netlister. Our own structure check then reads the written GDS and refuses a cell whose guard ring is open or missing, whose rows do not end in dummies, or whose matched devices do not share a centroid within one grid step (5 nm).
 
-The forward-AGC stage is drawn as an xschem schematic (`schematics/agc_stage.sch`, generated from the device list in `schematics/agc_stage.py`). Its layout is drawn from the primitives by `layouts/agc_stage.py` (klayout.db) into `build/stage/agc_stage.gds`, and sign-off runs every bench on the extracted netlist. One stage cannot drive the next directly (its outputs sit at about 0.33 V, its inputs at about 0.7 V), so the interstage network `agc_couple` joins them: a pfet capacitor in each side with its well on the driving stage, and a bias resistor from the next stage's VICM. It is a cell of its own (`schematics/agc_couple.py`, `layouts/agc_couple.py`, records `agc_couple_cp`, `agc_couple_cn` and `agc_couple_rb`), signed off like the others.
+The forward-AGC stage is drawn as an xschem schematic (`blocks/agc_stage/agc_stage.sch`, generated from the device list in `blocks/agc_stage/schematic.py`). Its layout is drawn from the primitives by `blocks/agc_stage/floorplan.py` (klayout.db) into `build/agc_stage/agc_stage.gds`, and sign-off runs every bench on the extracted netlist. One stage cannot drive the next directly (its outputs sit at about 0.33 V, its inputs at about 0.7 V), so the interstage network `agc_couple` joins them: a pfet capacitor in each side with its well on the driving stage, and a bias resistor from the next stage's VICM. It is a cell of its own (`blocks/agc_couple/schematic.py`, `blocks/agc_couple/floorplan.py`, records `agc_couple_cp`, `agc_couple_cn` and `agc_couple_rb`), signed off like the others.
 
 Every bench sets the stage between the neighbours it has in a strip: its inputs come through a network from a source at its own VOCM, and each output drives a second stage's input through another network, which in turn drives a third stage, so that the second stage is loaded as in a strip. The benches and their post scripts:
 
 | Bench | Deck | Post script | Figures |
 |---|---|---|---|
-| gain | `benches/gain.sp` | `measure/gain.py` | maximum gain, range, linearity, CM shift, supply current, bandwidth |
-| hd3 | `benches/hd3.sp` | `measure/hd3.py` | HD3 at 100 mV peak at the pins, and that amplitude |
-| noise | `benches/noise.sp` | | noise at the pins, its rise at 12 dB reduction |
-| offset | `benches/offset.sp` | | offset under mismatch |
-| settle | `benches/settle.sp` | `measure/settle.py` | start-up and CM step at both ends of V_AGC |
-| cm_loop | `benches/cm_loop.sp` | `measure/cm_loop.py` (runs the deck on a copy of the netlist with the loop broken) | CM loop gain, phase margin, compensation capacitor |
-| startup | `benches/startup.sp` | `measure/startup.py` | start-up at nine values of V_AGC inside the range |
-| two_stage | `benches/two_stage.sp` | `measure/startup.py` | two stages in a row: the second's gain, both stages' DC state, the second's start-up |
-| ramp | `benches/ramp.sp` | `measure/ramp.py` | output CM against its static value during a 10 us V_AGC ramp |
-| interstage | `benches/interstage.sp` | `measure/interstage.py` | the network's loss, corner, plate, bias noise and capacitance |
+| gain | `blocks/agc_stage/benches/gain.sp` | `blocks/agc_stage/measure/gain.py` | maximum gain, range, linearity, CM shift, supply current, bandwidth |
+| hd3 | `blocks/agc_stage/benches/hd3.sp` | `blocks/agc_stage/measure/hd3.py` | HD3 at 100 mV peak at the pins, and that amplitude |
+| noise | `blocks/agc_stage/benches/noise.sp` | | noise at the pins, its rise at 12 dB reduction |
+| offset | `blocks/agc_stage/benches/offset.sp` | | offset under mismatch |
+| settle | `blocks/agc_stage/benches/settle.sp` | `blocks/agc_stage/measure/settle.py` | start-up and CM step at both ends of V_AGC |
+| cm_loop | `blocks/agc_stage/benches/cm_loop.sp` | `blocks/agc_stage/measure/cm_loop.py` (runs the deck on a copy of the netlist with the loop broken) | CM loop gain, phase margin, compensation capacitor |
+| startup | `blocks/agc_stage/benches/startup.sp` | `blocks/agc_stage/measure/startup.py` | start-up at nine values of V_AGC inside the range |
+| two_stage | `blocks/agc_stage/benches/two_stage.sp` | `blocks/agc_stage/measure/startup.py` | two stages in a row: the second's gain, both stages' DC state, the second's start-up |
+| ramp | `blocks/agc_stage/benches/ramp.sp` | `blocks/agc_stage/measure/ramp.py` | output CM against its static value during a 10 us V_AGC ramp |
+| interstage | `blocks/agc_couple/benches/interstage.sp` | `blocks/agc_couple/measure/interstage.py` | the network's loss, corner, plate, bias noise and capacitance |
 
-IREF is a deck parameter, and every locked row is also run at both ends of its band (18 and 22 uA). The design notes are in `doc/agc_stage.rst`, the review findings in `doc/design_review.rst`.
+IREF is a deck parameter, and every locked row is also run at both ends of its band (18 and 22 uA). The design notes are in `blocks/agc_stage/notes.rst` and `blocks/agc_couple/notes.rst` (listed in `doc/index.rst`), the review findings in `doc/design_review.rst`.
 
-The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 -m agc_primitives.sizing`). The tables, `agc_primitives/data/device_table.csv` (currents and conductances) and `agc_primitives/data/device_noise.csv` (drain noise at 10 MHz, for the noise budget), are written by `python3 -m agc_primitives.characterise` with ngspice and are committed; their tests compare them with a fresh ngspice run.
+The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 blocks/agc_stage/sizing.py`). The tables, `agc_primitives/data/device_table.csv` (currents and conductances) and `agc_primitives/data/device_noise.csv` (drain noise at 10 MHz, for the noise budget), are written by `python3 -m agc_primitives.characterise` with ngspice and are committed; their tests compare them with a fresh ngspice run.
 
 ## Fresh machine
 
@@ -35,7 +35,7 @@ The tests:
 
     make test
 
-Each command sets up its own Python environment first, so nothing needs to be installed by hand. A missing `.venv` is created with `python3 -m venv --system-site-packages` (the system's site packages are kept, so that a KLayout module installed with the system is found). Then the project is installed into it, editable and with its test extra, whenever `pyproject.toml` is newer than the last install (the stamp `.venv/.installed`), so a second run installs nothing. Every recipe runs with `.venv/bin` first on PATH, and so do the post scripts that `signoff run` starts (`python3 measure/gain.py`). `.ci/run` calls `make test` and `make` on a fresh clone, as CI does, and prints the pending list at the end.
+Each command sets up its own Python environment first, so nothing needs to be installed by hand. A missing `.venv` is created with `python3 -m venv --system-site-packages` (the system's site packages are kept, so that a KLayout module installed with the system is found). Then the project is installed into it, editable and with its test extra, whenever `pyproject.toml` is newer than the last install (the stamp `.venv/.installed`), so a second run installs nothing. Every recipe runs with `.venv/bin` first on PATH, and so do the post scripts that `signoff run` starts (`python3 blocks/agc_stage/measure/gain.py`). `.ci/run` calls `make test` and `make` on a fresh clone, as CI does, and prints the pending list at the end.
 
 ## Tools the project needs
 
@@ -43,7 +43,7 @@ Both commands expect Python 3.11 or newer as `python3`, with its `venv` module, 
 
 | Tool | Used for | `make` | `make test` |
 |---|---|---|---|
-| `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction (also `signoff extract`, which `make views` runs for the stage), the specification's benches and the faults | yes | no |
+| `signoff` | the project's sign-off: the kit's DRC and Magic's full rules, LVS with Magic and netgen, extraction (also `signoff extract`, which `make views` runs for every block), the specification's benches and the faults | yes | no |
 | Magic | DRC and extraction inside the sign-off | yes | no |
 | netgen | LVS inside the sign-off | yes | no |
 | xschem | netlisting the schematics | yes | yes |
@@ -106,7 +106,7 @@ MOS units must have W of at least 0.42 um and L of at least 0.35 um, on the 5 nm
 
 Every MOS unit is a single-finger transistor with its own diffusion. The source strap runs down in met1 to the tracks below its row, and the gate and drain straps run up to the tracks above it. A resistor unit is one res_high_po body with a contact head at each end, and its straps run from the heads to the channels above and below. Each track is a met2 line of one net. Every channel is as deep as the deepest channel on its side of a row, so rows that hold different devices (`DABAD/DBBBD/DABAD`) still sit at one pitch and keep a symmetric placement's centroids together. A net with tracks in more than one channel is joined by a met3 strap at the right of the array, and the ring net's tracks land on the ring. MOS arrays with more than one row get a body tie across the ring between rows, so that no diffusion is further than 15 um from a tap (Magic's latch-up rule LU.3 failed on the large quad without them). Every port is labelled on metal in the top cell.
 
-The stage's layout stacks the cells that hold both halves of the signal path on the stage's axis, with OUTP, S1 and INP brought out to met3 trunks on the left of the column and OUTN, S2 and INN to mirrored trunks on the right. One met4 bus for each net runs across the stage above the column, and the other cells, in wings beside the column and in a row above the buses, bring their nets out to met3 lines at their right that land on the buses. The ports are labelled on their buses or trunks. `make views` then has `signoff extract` write Magic's netlists of the stage and the network (`build/stage/agc_stage.spice`, `build/stage/agc_couple.spice`) and folds their parallel units into one instance each with `m` (`python3 -m agc_primitives.extracted`), which sign-off simulates in place of the 908 and 132 single units. `python3 doc/stage_picture.py` writes the picture in `doc/agc_stage_layout.png` from the built GDS.
+The stage's layout stacks the cells that hold both halves of the signal path on the stage's axis, with OUTP, S1 and INP brought out to met3 trunks on the left of the column and OUTN, S2 and INN to mirrored trunks on the right. One met4 bus for each net runs across the stage above the column, and the other cells, in wings beside the column and in a row above the buses, bring their nets out to met3 lines at their right that land on the buses. The ports are labelled on their buses or trunks. `make views` then has `signoff extract` write Magic's netlists of the stage and the network (`build/agc_stage/agc_stage.spice`, `build/agc_couple/agc_couple.spice`) and folds their parallel units into one instance each with `m` (`python3 -m agc_primitives.extracted`), which sign-off simulates in place of the 908 and 132 single units. `python3 blocks/agc_stage/picture.py` writes the picture in `blocks/agc_stage/layout.png` from the built GDS.
 
 Tap rings have no device, and the sign-off's LVS refuses an analog cell whose schematic holds none, so their LVS rows stay pending with a reason starting with `tool:`. Our structure check stands in for them, and the same ring is the body net in the LVS of every other primitive.
 
@@ -114,14 +114,14 @@ Tap rings have no device, and the sign-off's LVS refuses an analog cell whose sc
 
 | Path | Contents |
 |---|---|
-| `agc_primitives/` | placement records and their parser, device table, layers and rules, units, tiler, netlister, structure check, build command, the folding of extracted netlists |
+| `agc_primitives/` | placement records and their parser, device table, layers and rules, units, tiler, netlister, structure check, build command, the folding of extracted netlists, and what every block uses: the placement and routes of a block's layout (`floorplan.py`), the schematic writer (`schematic.py`) and the post scripts' table reader (`records.py`) |
 | `cells/` | placement records, one per primitive size |
-| `schematics/` | xschem schematics and the scripts that write them |
-| `layouts/` | the floorplans and routes of the stage and the interstage network, drawn from the primitive records |
-| `benches/` | ngspice decks for sign-off |
-| `measure/` | post scripts that sign-off runs after each bench run, and the CM loop bench's command; they share the table reader `measure/records.py` (and the start-up script the settle script's rule) and import nothing outside `measure/` |
+| `blocks/NAME/` | one block: its device list and the schematic it writes (`schematic.py`, `NAME.sch`), its floorplan (`floorplan.py`), its make rules (`block.mk`), the ngspice decks for sign-off (`benches/`), the post scripts that sign-off runs after each bench run (`measure/`), the design notes (`notes.rst`) and pytest (`tests/`, with `cases/` for its own inputs and `faults/` for planted bugs where it has any) |
+| `blocks/agc_stage/` | the forward-AGC stage, also with its sizing code (`sizing.py`), its picture (`picture.py`, `layout.png`) and the studies that its notes cite (`studies/`: short calculations, and the configurations and decks of the runs made outside CI for crossings, ramp speed and input common mode) |
+| `blocks/agc_couple/` | the interstage network |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design notes, the primitive size table and the stage's picture, with their generators |
-| `studies/` | short calculations that the design notes cite, and the configurations and decks of the runs made outside CI (crossings, ramp speed, input common mode) |
-| `tests/` | pytest, with `cases/` for our own inputs and `faults/` for the planted test bugs |
-| `build/` | everything generated, never committed |
+| `doc/` | an index of the design notes, the review findings and the primitive size table with its generator |
+| `tests/` | pytest of the library, with `cases/` for our own inputs and `faults/` for the planted tiler bugs |
+| `build/` | everything generated, never committed; `build/NAME/` holds a block's layout and extracted netlists |
+
+Each block's folder is a Python package named after the block, found with `blocks/` on the path (`from agc_stage.measure import gain`). Its scripts are run by path from the project's root (`python3 blocks/agc_stage/floorplan.py`), and each puts the root and `blocks/` on `sys.path` from its own location, so that the copy of the tree in which sign-off plants a fault imports its own files. No block imports another block's Python, and `agc_primitives` names no block. The Makefile includes each block's `block.mk`, which adds the block to `BLOCKS` and names its sign-off configuration, and one rule builds every block: its floorplan into `build/NAME/NAME.gds`, Magic's netlist with `signoff extract`, and that netlist folded into `build/NAME/NAME_folded.spice`. A new block is therefore a new folder and one `include` line.
