@@ -17,6 +17,11 @@ VENV := .venv
 INSTALLED := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# one thread for each post script's numpy, as for each ngspice run: BLAS would otherwise start a
+# thread per core and take about four times the CPU time of the script itself
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 BUILD_TOOLS := xschem ngspice magic netgen signoff
 TEST_TOOLS := xschem ngspice
 

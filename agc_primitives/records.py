@@ -1,5 +1,6 @@
 """The table reader that the post scripts share, for files written by ngspice's wrdata."""
 
+import os
 import sys
 
 import numpy as np
@@ -37,6 +38,44 @@ def read_table(path, columns):
             raise MeasureError(f"{path.name} line {number} holds nan or inf: '{' '.join(fields)}'")
         rows.append(values)
     return np.array(rows).T, [number for number, _ in lines[1:]]
+
+
+def conditions(flags, environ=None):
+    """Labels of the conditions that a run holds, from the end flags that its row sets.
+
+    flags maps a deck parameter (iref_ends) to the labels of the conditions it adds. Sign-off
+    passes a parameter that a row sets as SIGNOFF_<NAME>, and leaves out one that no row sets.
+    With no flag set the run holds the bench's own condition alone, labelled ""."""
+    environ = os.environ if environ is None else environ
+    labels = []
+    for parameter, added in flags.items():
+        key = f"SIGNOFF_{parameter.upper()}"
+        text = environ.get(key, "0")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{key} is '{text}', not 0 or 1") from None
+        if value not in (0, 1):
+            raise MeasureError(f"{key} is '{text}', not 0 or 1")
+        if value:
+            labels += added
+    return labels or [""]
+
+
+def table_name(name, label):
+    """A table of the condition labelled label: gain_sweep.txt becomes gain_sweep_iref18.txt."""
+    if not label:
+        return name
+    stem, dot, extension = name.rpartition(".")
+    return f"{stem}_{label}{dot}{extension}"
+
+
+def figure_name(name, label):
+    """A figure of the condition labelled label, before its unit: gain_max_db becomes gain_max_iref18_db."""
+    if not label:
+        return name
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{label}_{unit}"
 
 
 def report(script, compute, decimals=3):

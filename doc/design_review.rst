@@ -4,7 +4,7 @@ Design review
 The plan of the forward-AGC stage went through two reviews before any of the stage was built, and
 the changes made during the first schematic study went through a third and a fourth. The HD3
 rework went through a fifth. The signed-off stage was then reviewed in a strip, and the interstage
-network that came out of that went through a review of its own, as did the plan of the CM loop rework. The benches built since (noise, settle, CM loop) and the larger
+network that came out of that went through a review of its own, as did the plan of the CM loop rework. The plan of the next release (the strip and its blocks) went through a review of its own before any of it was built. The benches built since (noise, settle, CM loop) and the larger
 MCC (300/20, for phase margin) were not reviewed again. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part
 that is not built yet is named as such, and its case stands in ``signoff/pending``.
 
@@ -739,3 +739,151 @@ runs at the worst points in the stage notes (CM loop rework, The build). No revi
      - RZ at 1.0 um and RS at 2 x 15 um per side (about 35 kohm in place of 68 kohm). A smaller
        error pair (8/1) also mended the margin but threw the ramp to 41 mV, so it was not kept.
      - cm_loop_phase_margin, 48.1 degrees at worst; ramp_cm 28.9 mV.
+
+Review of the strip plan
+------------------------
+
+The plan for the next release (the plan, Next release: the strip, as first written) went with the
+requirements to three reviewers with no part in it. One looked at ordinary operation, one at
+limits, errors and mode changes, and one at the budgets. They worked cases with short ngspice runs
+on the kit's models (a fixed-gain stage with ideal sinks, MOS capacitors alone, the resistor
+corners, a behavioural loop, a distributor pair, the stage schematic in a chain of three) and with
+the stage's own measured figures. The ordinary-operation review ran at tt, 27 C, 1.2 V only. The
+numbering follows on from the signed-off stage in a strip, and the plan was changed as each row
+says. None of these blocks is built yet, so nothing in the last column has been run. The rows stand
+until the issue that builds each block runs them, and the open items stand in ``signoff/pending``
+under each block's key (``attenuator:*``, ``fixed_gain:*``, ``bias:*``, ``detector:*`` and
+``strip:*``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 17
+     - With resistor loads alone the fixed-gain stage cannot meet its gain and its HD3 together.
+       I R_L is at most about 0.35 V, which caps the gain at (gm/I_D) x 0.35 x 0.85, or 9.3 to
+       10.7 dB with no degeneration, and HD3 reads -34 to -37 dBc at 300 mV out. The gain moves
+       from 12 to 14.7 dB over temperature. An input common mode of 0.3 V leaves 0.13 V of V_SG
+       at fs, 85 C and 0.59 V at sf, -20 C, so the pair or its tail leaves saturation at one end.
+     - high
+     - NMOS sinks driven by the CM loop carry about four fifths of the pair's current, so R_L can
+       be larger. With ideal sinks, a 400 um pair and 130 ohm of degeneration gave 11.0 to
+       12.1 dB and -43.5 to -45.3 dBc at 350 to 396 mV out. VICM is made from a replica of the
+       pair and its tail, the gain row is 12 to 15 dB, and the sinks' noise must fit in the
+       15 nV/rtHz row.
+     - Not yet run: the fixed-gain stage's gain, hd3 and noise rows at the 30 points and at the
+       crossings.
+   * - 18
+     - With one V_AGC on all three stages, stage 3 sits near +1 dB of gain with its loads in weak
+       inversion while the loop holds about 53 mV peak at its output. HD3 there is -27 to
+       -31 dBc.
+     - high
+     - The control is staggered. The distributor reduces stage 1 first and stage 3 last, and with
+       stage 1's input at or below 40 mV stage 3 stays at maximum gain in normal operation. Each
+       segment has one stage's slope, and the integrator current is limited so that no V_AGC
+       ramps faster than 0.1 V/us.
+     - Not yet run: the strip's hd3 row (40 mV in state 0 and 400 mV in state 3), and the
+       detector's segment_order and agc_slew rows.
+   * - 19
+     - The loop is not first order in dB. In a behavioural loop with the detector's law a 20 dB
+       step down reaches 1 dB of its final level in 4.3 to 4.8 tau (5.9 to 6.1 tau with a
+       square-law detector), so tau = 6 us gives 26 to 29 us against the 20 us row. An nfet
+       capacitor in inversion changes 2.6 times over V_CTRL (0.24 to 0.61 pF per 20 by 5 um
+       unit), and tau with it.
+     - high
+     - tau is at most 4 us at the slowest point, counted with C_int at its smallest and the slope
+       at its lowest. C_int is made of pfet devices with the n-well at VSS, in accumulation (about
+       13% change). A compressive detector or a boosted integrator current below the set point is
+       weighed in the detector's notes.
+     - Not yet run: the strip's settling row and the detector's cint_ratio row.
+   * - 20
+     - The level plan and the noise figure leave out the couples. Three couples at about 1.25 dB
+       and the one before the fixed-gain stage at 0.5 to 1.5 dB bring the worst maximum gain to
+       48.3 to 50.3 dB against the 50 dB row. With the 1 kohm ladder the noise figure is 15.0 dB
+       at 8.02 nV/rtHz and 16.7 dB at 10 nV/rtHz, against the 15 dB row. With 7 dB steps, 250 mV
+       in state 2 puts 43 to 46 mV into stage 1.
+     - medium
+     - The ladder is 2 kohm differential, couple 1 is about 40 pF (0.45 dB), the state-0 loss is
+       at most 0.3 dB and the fixed-gain stage's gain is 12 to 15 dB. The level plan counts every
+       loss from the input pins. The bench table is 1, 10 and 40 mV in state 0, 100 mV in state 1,
+       200 mV in state 2, 400 mV in state 3 and 500 mV in state 4.
+     - Not yet run: the strip's gain_max, noise_figure and level_error rows, and the attenuator's
+       loss_state0 row.
+   * - 21
+     - Bias currents of the V_ref/R kind follow the resistor corner. res_high_po spreads by 12.5
+       to 13.2% (2366, 2726 and 3084 ohm), which gives 17.7 to 23.0 uA with an ideal V_ref and
+       17.2 to 23.7 uA at the crossings with a MOS-only V_ref (whose own spread is about 3.4%).
+       Each stage then draws about 1.6 mA and the strip about 6.35 mA.
+     - medium
+     - The generator has two kinds of output. The tails get an IREF trimmed by a 3-bit word in
+       steps of about 4%, at the middle code at the 30 points and at a code chosen by a
+       calibration operating point at the crossings. The stage's VICM and VOCM resistors get an
+       untrimmed V_ref/R current through a new stage pin, which removes the cause of the misses
+       of finding R2.
+     - Not yet run: the bias generator's trim_step_smallest, trim_step_largest, trim_reach_down
+       and trim_reach_up rows, the stage's rows at the crossings with the new pin in place, and
+       the strip's supply_current row.
+   * - 22
+     - The stage alone already spends the CI budget. make took 2347 s on two cores for the stage,
+       and merging the gain conditions saves only the model loads (under a minute). A closed-loop
+       strip run is about 420 us of simulated time per point, about 18.5 minutes for three
+       points, so about 70 minutes in all.
+     - medium
+     - The gain deck takes 21 control steps (checked once against 41 outside CI), the strip's
+       transients start from a preset V_CTRL, the level table is one sequenced transient, and the
+       maximum step is 2 ns outside the HD3 record. ``.ci/run`` is timed on two cores before the
+       strip lands. The stage's share is cut by fewer runs per point, never by fewer points or
+       rows.
+     - Not yet run: the CI time on two cores, recorded in the notes of each landing.
+   * - 23
+     - The integrator's current limit leaves out the distributor's gain. A PMOS distributor pair
+       with 0.5 V across its loads has 2.9 to 3.8 V/V at its centre (20/1 and 100/1 pairs, 20 uA
+       tail, 25 kohm loads), so V_CTRL at 0.1 V/us moves V_AGC at up to 0.38 V/us. A full-range
+       V_AGC ramp on the stage schematic with 2.5 pF a side moved the output common mode by
+       7.8 mV in 10 us, 20.7 mV in 6 us, 44.5 mV in 4 us and 76.5 mV in 3 us, against the 30 mV
+       ramp row.
+     - medium
+     - The current limit is C_int x 0.1 V/us divided by the largest distributor gain over the
+       corners. A 20 dB step needs only 0.06 to 0.08 V of V_AGC in the middle of a window, so the
+       limit costs well under 1 us.
+     - Not yet run: the detector's agc_slew row, against the rate of the stage's ramp_cm row
+       (full range in 10 us).
+   * - 24
+     - The strip's slope is neither 84 dB/V nor constant. In a chain a stage's local slope is
+       under 4 dB/V below -0.35 V, 65 to 115 dB/V from -0.25 to 0 V and under 6 dB/V above
+       +0.2 V, and 29.4 of 30.7 dB of range lie between -0.3 and +0.15 V. The bench table's 1 mV
+       input sits at -0.205 V with 245 dB/V of strip slope, 40 mV near -0.104 V with 330 dB/V,
+       and 0.42 mV at -0.244 V with 140 dB/V. With the distributor's gain S is 9 to 15 times the
+       plan's figure, and a C_int sized from the plan gives tau near 0.5 us.
+     - medium
+     - S is taken from the derivative of the gain curves at every bench input and corner, and tau
+       is at most 4 us where S is smallest. The distributor's segments are placed on each stage's
+       active window with enough overlap to leave no flat step. The usable maximum gain is counted
+       where the slope has fallen to half its smallest bench value.
+     - Not yet run: the detector's loop study (a table of tau at the slowest and fastest points),
+       and the strip's settling and level_error rows.
+   * - 25
+     - The pass band tilts with gain, and no row sees it. From stage 1's pins to stage 3's
+       outputs on the schematic the gain is 52.1, 49.7 and 47.4 dB at 8, 10 and 12 MHz at
+       V_AGC = -0.5 V, and flat within 0.01 dB at 0 and +0.5 V. With the extracted stage's
+       5.85 MHz the tilt is about 7.7 dB. The plan gave the fixed-gain stage 40 MHz so that it
+       adds no slope, while the stages add 5 to 8 dB.
+     - low
+     - The strip serves a narrowband IF at 10 MHz, as the stage's rows do. A stretch row bounds
+       the tilt across 8 to 12 MHz at maximum gain, and the interstage buffer study goes into the
+       strip's issue.
+     - Not yet run: the strip's tilt row (a stretch row).
+
+The reviewers also found these sound. The network in front of the fixed-gain stage has 2.11 fF/um2
+at its bias against 2.68 at the stages', which costs a few tenths of a dB more loss. The detector's
+null holds across the five corners at 27 C, within 0.1 dB with one replica offset. The IREF pin sits
+at 0.51 to 0.56 V, inside the generator's 0.4 to 0.8 V. The AGC pins' 2.4 to 2.9 pF a stage, with
+25 kohm distributor loads, makes a pole near 0.8 MHz that takes the ripple down about 25 times, and
+the ripple is 0.27 to 0.4 mV peak to peak. Every input pin stays at or above 0.05 V at the largest
+input, so no junction is forward biased, and an off switch never sees a positive V_GS. One 8 dB
+word step settles in about 2.6 tau, and the strip's bandwidth is near 3 MHz, as the plan says.

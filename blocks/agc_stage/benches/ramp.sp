@@ -47,7 +47,8 @@ let vagc = v(vagc)
 setscale vagc
 wrdata ramp_static.txt vocm
 
-tran 20n $&stop
+* a 50 ns maximum step read the largest distance 0.02 mV above 20 ns; 100 ns read 0.4 mV low
+tran 20n $&stop 0 50n
 let vocm = (v(outp) + v(outn)) / 2
 let vagc = v(vagc)
 wrdata ramp_record.txt vagc vocm

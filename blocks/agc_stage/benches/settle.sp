@@ -1,6 +1,13 @@
 * agc_stage settle bench: start-up from a 1 us supply ramp, then a 10 uA common-mode step into both outputs, at both ends of V_AGC
 .param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5
-.param ramp=1u step_at=17u stop=25u edge=1n tick=10n step_current=10u
+.param ramp=1u step_at=17u stop=20u edge=1n tick=10n step_current=10u
+* iref_ends set by a row runs both ends of IREF's band in place of the bench's own IREF
+.param iref_ends=0 iref_low=18u iref_high=22u
+.csparam iref={iref}
+.csparam iref_ends={iref_ends}
+.csparam iref_low={iref_low}
+.csparam iref_high={iref_high}
+.csparam ramp={ramp}
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 .csparam stop={stop}
@@ -46,43 +53,71 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* maximum gain is the low end of V_AGC
-set end = max_gain
-let side = -1
-while side < 2
-  let vp = agc_cm + side * agc_span / 2
-  let vn = agc_cm - side * agc_span / 2
-  alter VAP dc = $&vp
-  alter VAN dc = $&vn
-  let v = side * agc_span
-  set vagc_text = "$&v"
+* conditions: the bench's own IREF and the two ends of its band
+set suffixes = ( own _iref18 _iref22 )
+let currents = vector(3) * 0 + iref
+let currents[1] = iref_low
+let currents[2] = iref_high
+let wanted = vector(3) * 0 + iref_ends
+let wanted[0] = 1 - iref_ends
 
-  * operating point of the same circuit
-  op
-  let vo = (v(outp) + v(outn)) / 2
-  let vi = v(vicm)
-  let id = -i(vdd)
-  set vocm_text = "$&vo"
-  set vicm_text = "$&vi"
-  set idd_text = "$&id"
-  setplot new
-  let vagc = $vagc_text
-  let vocm = $vocm_text
-  let vicm = $vicm_text
-  let idd = $idd_text
-  wrdata settle_{$end}_op.txt vocm vicm idd
+let condition = 0
+while condition < 3
+  if wanted[condition]
+    let k = condition + 1
+    set suffix = $suffixes[$&k]
+    if condition = 0
+      set suffix = ""
+    end
+    let current = currents[condition]
+    alter IREF dc = $&current
+    alter IREFL dc = $&current
+    alter ITERM dc = $&current
+    alter @IREF[pwl] = [ 0 0 $&ramp $&current ]
+    alter @IREFL[pwl] = [ 0 0 $&ramp $&current ]
+    alter @ITERM[pwl] = [ 0 0 $&ramp $&current ]
 
-  * start-up from zero and the step. The post script takes the final values as means over the
-  * last 1 us before the step and the last 1 us of the record. The slowest step response seen
-  * was within 0.1% of its peak 1.1 us after the step.
-  tran 2n $&stop 0 20n uic
-  let vocm = (v(outp) + v(outn)) / 2
-  let vicm = v(vicm)
-  let idd = -i(vdd)
-  wrdata settle_{$end}_tran.txt vocm vicm idd
+    * maximum gain is the low end of V_AGC
+    set end = max_gain
+    let side = -1
+    while side < 2
+      let vp = agc_cm + side * agc_span / 2
+      let vn = agc_cm - side * agc_span / 2
+      alter VAP dc = $&vp
+      alter VAN dc = $&vn
+      let v = side * agc_span
+      set vagc_text = "$&v"
 
-  let side = side + 2
-  set end = min_gain
+      * operating point of the same circuit
+      op
+      let vo = (v(outp) + v(outn)) / 2
+      let vi = v(vicm)
+      let id = -i(vdd)
+      set vocm_text = "$&vo"
+      set vicm_text = "$&vi"
+      set idd_text = "$&id"
+      setplot new
+      let vagc = $vagc_text
+      let vocm = $vocm_text
+      let vicm = $vicm_text
+      let idd = $idd_text
+      wrdata settle_{$end}_op{$suffix}.txt vocm vicm idd
+
+      * start-up from zero and the step. The post script takes the final values as means over the
+      * last 1 us before the step and the last 1 us of the record. The slowest step response seen
+      * was within 0.1% of its peak 1.1 us after the step, so the record ends 3 us after it. A 50 ns
+      * maximum step moved the start-up and the overshoot by under 0.01 us and 0.01% against 20 ns.
+      tran 2n $&stop 0 50n uic
+      let vocm = (v(outp) + v(outn)) / 2
+      let vicm = v(vicm)
+      let idd = -i(vdd)
+      wrdata settle_{$end}_tran{$suffix}.txt vocm vicm idd
+
+      let side = side + 2
+      set end = min_gain
+    end
+  end
+  let condition = condition + 1
 end
 .endc
 .end

@@ -1,6 +1,6 @@
 * agc_stage start-up bench: the supply ramp of the settle bench at V_AGC values inside the control range
 .param vdd=1.2 iref=20u agc_cm=0.25
-.param ramp=1u stop=20u
+.param ramp=1u stop=17u
 .csparam agc_cm={agc_cm}
 .csparam stop={stop}
 
@@ -58,7 +58,9 @@ foreach vagc_value -0.4 -0.2 -0.15 -0.125 -0.1 -0.05 0 0.1 0.3
   let idd = $idd_text
   wrdata startup_{$count}_op.txt vocm vicm idd
 
-  tran 2n $&stop 0 20n uic
+  * a 100 ns maximum step read the start-up within 0.005 us of 20 ns, and the record ends 16 us
+  * after the ramp, which the post script asks for
+  tran 2n $&stop 0 100n uic
   let vocm = (v(outp) + v(outn)) / 2
   let vicm = v(vicm)
   let idd = -i(vdd)

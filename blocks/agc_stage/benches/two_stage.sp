@@ -1,6 +1,6 @@
 * agc_stage two-stage bench: two stages joined by the network, the first driven through one and the second loaded by one, at both ends of V_AGC
 .param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5
-.param ramp=1u stop=20u
+.param ramp=1u stop=17u
 .csparam agc_cm={agc_cm}
 .csparam agc_span={agc_span}
 .csparam stop={stop}
@@ -114,7 +114,9 @@ foreach vagc_value -0.5 0 0.5
   let idd = $idd_text
   wrdata startup_{$count}_op.txt vocm vicm idd
 
-  tran 2n $&stop 0 20n uic
+  * a 100 ns maximum step read the start-up within 0.005 us of 20 ns, and the record ends 16 us
+  * after the ramp, which the post script asks for
+  tran 2n $&stop 0 100n uic
   let vocm = (v(out2p) + v(out2n)) / 2
   let vicm = v(vicm2)
   let idd = -i(vdd2)

@@ -10,10 +10,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path[:0] = [str(ROOT), str(ROOT / "blocks")]
 
-from agc_primitives.records import MeasureError, read_table, report  # noqa: E402
+from agc_primitives.records import MeasureError, conditions, figure_name, read_table, report, table_name  # noqa: E402
 
 RECORD = "hd3_record.txt"
 RECORD_COLUMNS = ("time", "vdiff", "vin")
+
+# the deck's end flag and the conditions that it adds in place of the bench's own
+CONDITIONS = {"iref_ends": ["iref18", "iref22"]}
 
 # Parts of one step and of one period. On the bench's 16 periods, a record that misses
 # a whole number by 1e-4 of a period leaks -107 dBc of the fundamental into the third
@@ -25,34 +28,34 @@ PERIOD_TOLERANCE = 1e-4
 AMPLITUDE_TOLERANCE = 0.01
 
 
-def whole_periods(time, numbers, frequency):
+def whole_periods(time, numbers, frequency, record=RECORD):
     """Periods in the record, which must sit on a uniform grid and span a whole number of them.
 
     Each sample stands for one step, so n samples span n steps (ngspice's interp saves
     tstart + tstep to tstop, exactly that)."""
     count = len(time)
     if count < 2:
-        raise MeasureError(f"{RECORD} has one row, too few for a time step")
+        raise MeasureError(f"{record} has one row, too few for a time step")
 
     step = (time[-1] - time[0]) / (count - 1)
     if step <= 0:
-        raise MeasureError(f"{RECORD} line {numbers[-1]} ends at {time[-1]:.10g} s, "
+        raise MeasureError(f"{record} line {numbers[-1]} ends at {time[-1]:.10g} s, "
                            f"not after the start at {time[0]:.10g} s")
     deviation = np.abs(np.diff(time) - step) / step
     worst = int(np.argmax(deviation))
     if deviation[worst] > STEP_TOLERANCE:
-        raise MeasureError(f"{RECORD} line {numbers[worst + 1]}: the time step is not uniform, "
+        raise MeasureError(f"{record} line {numbers[worst + 1]}: the time step is not uniform, "
                            f"{time[worst + 1] - time[worst]:.6g} s against a mean of {step:.6g} s")
 
     cycles = count * step * frequency
     periods = round(cycles)
     if periods < 1:
-        raise MeasureError(f"{RECORD} spans {cycles:.6f} periods of {frequency:.6g} Hz, less than one")
+        raise MeasureError(f"{record} spans {cycles:.6f} periods of {frequency:.6g} Hz, less than one")
     if abs(cycles - periods) > PERIOD_TOLERANCE:
-        raise MeasureError(f"{RECORD} spans {cycles:.6f} periods of {frequency:.6g} Hz "
+        raise MeasureError(f"{record} spans {cycles:.6f} periods of {frequency:.6g} Hz "
                            f"({count} samples of {step:.6g} s), not a whole number")
     if 3 * periods >= count / 2:
-        raise MeasureError(f"{RECORD} has {count / periods:.6g} samples per period, "
+        raise MeasureError(f"{record} has {count / periods:.6g} samples per period, "
                            f"too few for the third harmonic (more than 6 are needed)")
     return periods
 
@@ -69,29 +72,39 @@ def spectrum_of(signal, periods, frequency, where):
     return spectrum
 
 
-def hd3_dbc(signal, periods, frequency):
+def hd3_dbc(signal, periods, frequency, record=RECORD):
     """Third harmonic against the fundamental."""
-    spectrum = spectrum_of(signal, periods, frequency, RECORD)
+    spectrum = spectrum_of(signal, periods, frequency, record)
     if spectrum[3 * periods] == 0:
-        raise MeasureError(f"the third harmonic's bin in {RECORD} is exactly zero and has no level in dB")
+        raise MeasureError(f"the third harmonic's bin in {record} is exactly zero and has no level in dB")
     return 20 * np.log10(spectrum[3 * periods] / spectrum[periods])
 
 
-def input_peak(drive, periods, frequency, amplitude):
+def input_peak(drive, periods, frequency, amplitude, record=RECORD):
     """Peak of the input's fundamental in V, which must be the row's amplitude within 1%."""
-    spectrum = spectrum_of(drive, periods, frequency, f"vin in {RECORD}")
+    spectrum = spectrum_of(drive, periods, frequency, f"vin in {record}")
     peak = 2 * spectrum[periods] / len(drive)
     if abs(peak - amplitude) > AMPLITUDE_TOLERANCE * amplitude:
-        raise MeasureError(f"the input in {RECORD} is {1e3 * peak:.3f} mV peak at the fundamental, "
+        raise MeasureError(f"the input in {record} is {1e3 * peak:.3f} mV peak at the fundamental, "
                            f"more than {AMPLITUDE_TOLERANCE:.0%} from the {1e3 * amplitude:.3f} mV of --amplitude")
     return peak
 
 
-def figures(folder, frequency, amplitude):
-    (time, signal, drive), numbers = read_table(folder / RECORD, RECORD_COLUMNS)
-    periods = whole_periods(time, numbers, frequency)
-    return {"hd3_dbc": hd3_dbc(signal, periods, frequency),
-            "input_mv": 1e3 * input_peak(drive, periods, frequency, amplitude)}
+def condition_figures(folder, frequency, amplitude, label=""):
+    record = table_name(RECORD, label)
+    (time, signal, drive), numbers = read_table(folder / record, RECORD_COLUMNS)
+    periods = whole_periods(time, numbers, frequency, record)
+    return {"hd3_dbc": hd3_dbc(signal, periods, frequency, record),
+            "input_mv": 1e3 * input_peak(drive, periods, frequency, amplitude, record)}
+
+
+def figures(folder, frequency, amplitude, environ=None):
+    """Figures of every condition that the run holds, each named for its condition."""
+    values = {}
+    for label in conditions(CONDITIONS, environ):
+        for name, value in condition_figures(folder, frequency, amplitude, label).items():
+            values[figure_name(name, label)] = value
+    return values
 
 
 def main(argv=None):

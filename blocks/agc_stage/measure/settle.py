@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path[:0] = [str(ROOT), str(ROOT / "blocks")]
 
-from agc_primitives.records import MeasureError, read_table, report  # noqa: E402
+from agc_primitives.records import MeasureError, conditions, figure_name, read_table, report, table_name  # noqa: E402
 
 # file stem of each end of the control range, and its name in messages
 ENDS = {"max_gain": "maximum gain", "min_gain": "minimum gain"}
@@ -18,6 +18,9 @@ RECORD = "settle_{end}_tran.txt"
 RECORD_COLUMNS = ("time", "vocm", "vicm", "idd")
 OPERATING_POINT = "settle_{end}_op.txt"
 OPERATING_POINT_COLUMNS = ("vagc", "vocm", "vicm", "idd")
+
+# the deck's end flag and the conditions that it adds in place of the bench's own
+CONDITIONS = {"iref_ends": ["iref18", "iref22"]}
 
 BAND = 10e-3  # V
 FINAL_WINDOW = 1e-6  # s
@@ -93,11 +96,11 @@ def overshoot_percent(time, vocm, step_at, name):
     return max(0.0, beyond.max()) / abs(peak) * 100
 
 
-def end_figures(folder, end, ramp_end, step_at):
+def end_figures(folder, end, ramp_end, step_at, label=""):
     name = ENDS[end]
-    record = RECORD.format(end=end)
+    record = table_name(RECORD.format(end=end), label)
     (time, vocm, vicm, idd), numbers = read_table(folder / record, RECORD_COLUMNS)
-    operating_point = OPERATING_POINT.format(end=end)
+    operating_point = table_name(OPERATING_POINT.format(end=end), label)
     (vagc, op_vocm, op_vicm, op_idd), _ = read_table(folder / operating_point, OPERATING_POINT_COLUMNS)
 
     # records
@@ -167,8 +170,8 @@ def started(time, vocm, vicm, idd, working, ramp_end, settled_by, name, words, s
     return settle, differences
 
 
-def figures(folder, ramp_end, step_at):
-    ends = {end: end_figures(folder, end, ramp_end, step_at) for end in ENDS}
+def condition_figures(folder, ramp_end, step_at, label=""):
+    ends = {end: end_figures(folder, end, ramp_end, step_at, label) for end in ENDS}
     values = {
         "settle_us": max(settle for settle, _, _ in ends.values()) * 1e6,
         "overshoot_pct": max(overshoot for _, overshoot, _ in ends.values()),
@@ -180,6 +183,15 @@ def figures(folder, ramp_end, step_at):
     values["op_vocm_mv"] = max(abs(differences["vocm"]) for _, _, differences in ends.values()) * 1e3
     values["op_vicm_mv"] = max(abs(differences["vicm"]) for _, _, differences in ends.values()) * 1e3
     values["op_idd_pct"] = max(abs(differences["idd"]) for _, _, differences in ends.values()) * 100
+    return values
+
+
+def figures(folder, ramp_end, step_at, environ=None):
+    """Figures of every condition that the run holds, each named for its condition."""
+    values = {}
+    for label in conditions(CONDITIONS, environ):
+        for name, value in condition_figures(folder, ramp_end, step_at, label).items():
+            values[figure_name(name, label)] = value
     return values
 
 

@@ -30,7 +30,7 @@ def parse(output):
 
 def figures(folder, capsys, sweep, steps, bandwidth="pole_40mhz.txt"):
     place(folder, sweep, bandwidth)
-    assert gain.main(["--steps", str(steps), "--folder", str(folder)]) == 0
+    assert gain.main(["--steps", str(steps), "--iref-steps", str(steps), "--folder", str(folder)]) == 0
     return parse(capsys.readouterr().out)
 
 
@@ -81,7 +81,7 @@ def test_range_just_above_20_db(tmp_path, capsys):
 def test_runs_alone_in_signoff_dir(tmp_path):
     place(tmp_path, "law_24db.txt", "pole_40mhz.txt")
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
-    result = subprocess.run([sys.executable, str(SCRIPT), "--steps", "61"], cwd="/", env=environment,
+    result = subprocess.run([sys.executable, str(SCRIPT), "--steps", "61", "--iref-steps", "61"], cwd="/", env=environment,
                             capture_output=True, text=True)
 
     assert result.returncode == 0, result.stderr
@@ -106,7 +106,8 @@ def test_runs_alone_in_signoff_dir(tmp_path):
 ])
 def test_refused(tmp_path, sweep, bandwidth, steps, says):
     place(tmp_path, sweep, bandwidth)
-    result = subprocess.run([sys.executable, str(SCRIPT), "--steps", str(steps), "--folder", str(tmp_path)],
+    result = subprocess.run([sys.executable, str(SCRIPT), "--steps", str(steps), "--iref-steps", str(steps),
+                             "--folder", str(tmp_path)],
                             capture_output=True, text=True)
 
     assert result.returncode == 1
@@ -119,3 +120,55 @@ def test_steps_are_required(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path)], capture_output=True)
 
     assert result.returncode == 2
+
+
+# conditions at the ends of IREF's band and of the AGC common mode
+
+def place_condition(folder, sweep, label):
+    shutil.copy(CASES / sweep, folder / f"gain_sweep_{label}.txt")
+    shutil.copy(CASES / "pole_40mhz.txt", folder / f"gain_bw_{label}.txt")
+
+
+def test_ends_name_each_condition(tmp_path):
+    place_condition(tmp_path, "straight_vocm_first_idd_middle.txt", "iref18")
+    place_condition(tmp_path, "straight_idd_end.txt", "iref22")
+    place_condition(tmp_path, "law_24db.txt", "cm230")
+    place_condition(tmp_path, "law_excess_30.txt", "cm270")
+    read = gain.figures(tmp_path, 61, 11, {"SIGNOFF_IREF_ENDS": "1.0", "SIGNOFF_CM_ENDS": "1"})
+
+    assert list(read) == [f"{name.rpartition('_')[0]}_{label}_{name.rpartition('_')[2]}"
+                          for label in ("iref18", "iref22", "cm230", "cm270") for name in NAMES]
+    assert read["cm_shift_iref18_mv"] == pytest.approx(15.0)
+    assert read["idd_iref22_ma"] == pytest.approx(1.10)
+    assert read["linearity_cm230_db"] == pytest.approx(1.30, abs=0.02)
+    assert read["linearity_cm270_db"] == pytest.approx(0.63, abs=0.03)
+
+
+def test_iref_ends_alone(tmp_path):
+    place_condition(tmp_path, "straight_vocm_first_idd_middle.txt", "iref18")
+    place_condition(tmp_path, "straight_idd_end.txt", "iref22")
+
+    read = gain.figures(tmp_path, 61, 11, {"SIGNOFF_IREF_ENDS": "1", "SIGNOFF_CM_ENDS": "0"})
+    assert {name.split("_")[-2] for name in read} == {"iref18", "iref22"}
+
+
+def test_own_condition_without_flags(tmp_path):
+    place(tmp_path, "straight_idd_end.txt", "pole_40mhz.txt")
+    place_condition(tmp_path, "straight_idd_end.txt", "iref18")
+
+    assert list(gain.figures(tmp_path, 11, 11, {})) == NAMES
+
+
+@pytest.mark.parametrize("environ, steps, iref_steps, says", [
+    ({"SIGNOFF_CM_ENDS": "1"}, 61, 11, "gain_sweep_cm270.txt is missing"),
+    ({"SIGNOFF_IREF_ENDS": "1"}, 61, 61, "gain_sweep_iref18.txt has 11 rows for 61 steps"),
+    ({"SIGNOFF_IREF_ENDS": "yes"}, 61, 11, "SIGNOFF_IREF_ENDS is 'yes', not 0 or 1"),
+    ({"SIGNOFF_CM_ENDS": "2"}, 61, 11, "SIGNOFF_CM_ENDS is '2', not 0 or 1"),
+])
+def test_ends_refused(tmp_path, environ, steps, iref_steps, says):
+    place_condition(tmp_path, "straight_vocm_first_idd_middle.txt", "iref18")
+    place_condition(tmp_path, "straight_idd_end.txt", "iref22")
+    place_condition(tmp_path, "law_24db.txt", "cm230")
+
+    with pytest.raises(gain.MeasureError, match=re.escape(says)):
+        gain.figures(tmp_path, steps, iref_steps, environ)

@@ -458,3 +458,35 @@ def test_amplitude_is_required(tmp_path):
 
     assert result.returncode == 2
     assert "--amplitude" in result.stderr
+
+
+# conditions at the ends of IREF's band
+
+def write_for(folder, label, level):
+    time = grid()
+    write(folder, time, tone(time, {3: level}))
+    (folder / hd3.RECORD).rename(folder / hd3.RECORD.replace(".txt", f"_{label}.txt"))
+
+
+def test_iref_ends_name_each_condition(tmp_path):
+    write_for(tmp_path, "iref18", -41)
+    write_for(tmp_path, "iref22", -45)
+
+    values = hd3.figures(tmp_path, FREQUENCY, 0.1, {"SIGNOFF_IREF_ENDS": "1.0"})
+    assert list(values) == ["hd3_iref18_dbc", "input_iref18_mv", "hd3_iref22_dbc", "input_iref22_mv"]
+    assert values["hd3_iref18_dbc"] == pytest.approx(-41, abs=0.01)
+    assert values["hd3_iref22_dbc"] == pytest.approx(-45, abs=0.01)
+
+
+def test_iref_end_missing(tmp_path):
+    write_for(tmp_path, "iref22", -45)
+
+    with pytest.raises(hd3.MeasureError, match="hd3_record_iref18.txt is missing"):
+        hd3.figures(tmp_path, FREQUENCY, 0.1, {"SIGNOFF_IREF_ENDS": "1"})
+
+
+def test_iref_ends_flag_garbled(tmp_path):
+    write_for(tmp_path, "iref18", -41)
+
+    with pytest.raises(hd3.MeasureError, match="SIGNOFF_IREF_ENDS is '0.99', not 0 or 1"):
+        hd3.figures(tmp_path, FREQUENCY, 0.1, {"SIGNOFF_IREF_ENDS": "0.99"})

@@ -532,3 +532,40 @@ def test_bad_arguments(tmp_path, arguments):
                             capture_output=True)
 
     assert result.returncode == 2
+
+
+# conditions at the ends of IREF's band
+
+def rename_for(folder, label):
+    for end in settle.ENDS:
+        for name in (settle.RECORD, settle.OPERATING_POINT):
+            table = name.format(end=end)
+            (folder / table).rename(folder / table.replace(".txt", f"_{label}.txt"))
+
+
+def test_iref_ends_name_each_condition(tmp_path):
+    write_both(tmp_path, vocm=start(grid()) + loop_step(grid(), damping(10)))
+    rename_for(tmp_path, "iref18")
+    write_both(tmp_path, vocm=start(grid()) + loop_step(grid(), damping(20)))
+    rename_for(tmp_path, "iref22")
+
+    values = settle.figures(tmp_path, RAMP_END, STEP_AT, {"SIGNOFF_IREF_ENDS": "1.0"})
+    assert list(values) == [f"{name.rpartition('_')[0]}_{label}_{name.rpartition('_')[2]}"
+                            for label in ("iref18", "iref22") for name in FIGURES]
+    assert values["overshoot_iref18_pct"] == pytest.approx(10, abs=0.3)
+    assert values["overshoot_iref22_pct"] == pytest.approx(20, abs=0.3)
+
+
+def test_iref_end_missing(tmp_path):
+    write_both(tmp_path)
+    rename_for(tmp_path, "iref18")
+
+    with pytest.raises(settle.MeasureError, match="settle_max_gain_tran_iref22.txt is missing"):
+        settle.figures(tmp_path, RAMP_END, STEP_AT, {"SIGNOFF_IREF_ENDS": "1"})
+
+
+def test_iref_ends_flag_garbled(tmp_path):
+    write_both(tmp_path)
+
+    with pytest.raises(settle.MeasureError, match="SIGNOFF_IREF_ENDS is 'on', not 0 or 1"):
+        settle.figures(tmp_path, RAMP_END, STEP_AT, {"SIGNOFF_IREF_ENDS": "on"})

@@ -30,10 +30,14 @@ def deck_parameters():
     return {name: spice_number(value) for name, value in (field.split("=") for field in line.split()[1:])}
 
 
-def run(folder, range_db, top_db=TOP_DB):
-    """The bench's deck on the stand-in stage, whose gain falls range_db over the whole V_AGC span."""
+def run(folder, range_db, top_db=TOP_DB, parameters=""):
+    """The bench's deck on the stand-in stage, whose gain falls range_db over the whole V_AGC span.
+
+    parameters, a .param line, is set after the deck's own, as sign-off sets a row's."""
     assert shutil.which("ngspice"), "ngspice not on PATH"
     body = DECK.read_text().split("\n", 1)[1]
+    if parameters:
+        body = body.rstrip().removesuffix(".end") + parameters + "\n.end\n"
     lines = [
         "* noise bench on the stand-in stage",
         f".param standin_rin={RIN:g} standin_rout={ROUT:g} standin_top_db={top_db:g} standin_range_db={range_db:g}",
@@ -123,3 +127,12 @@ def test_noise_referred_to_the_pins_not_the_source(tmp_path):
     assert divider_db == pytest.approx(1.58, abs=0.01)
     assert figures["vn_in_nv"] == pytest.approx(density(TOP_DB) * 1e9, rel=1e-3)
     assert 20 * math.log10(figures["vn_in_nv"] / (density(TOP_DB) * 1e9)) < divider_db / 10
+
+
+def test_iref_ends_print_each_end_and_not_the_own_condition(tmp_path):
+    figures, _ = run(tmp_path, 30, parameters=".param iref_ends=1.0")
+
+    for end in ("iref18", "iref22"):
+        assert figures[f"vn_in_{end}_nv"] == pytest.approx(density(TOP_DB) * 1e9, rel=1e-3)
+        assert figures[f"noise_rise_{end}_db"] > 0
+    assert "vn_in_nv" not in figures
