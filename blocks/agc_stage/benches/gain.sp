@@ -45,6 +45,8 @@ XTERMN LOUTP LOUTN TERMP TERMN VICMT 0 agc_couple
 ITERM VDDL IREFT {iref}
 XTERM VDDL 0 TERMP TERMN TOUTP TOUTN AGCP AGCN IREFT VICMT VOCMT agc_stage
 
+.option keepopinfo
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -68,6 +70,7 @@ let wanted[2] = iref_ends
 let wanted[3] = cm_ends
 let wanted[4] = cm_ends
 
+set analyses = 0
 let condition = 0
 while condition < 5
   if wanted[condition]
@@ -84,28 +87,25 @@ while condition < 5
     alter ITERM dc = $&current
     alter VCM dc = $&common
 
-    * operating points by a DC sweep, each point starting from the one before, which the .op of
-    * every .ac below would otherwise repeat from scratch
+    * one row per step; values cross plots as strings because every analysis opens a new plot.
+    * keepopinfo leaves each .ac's operating point in a plot of its own, op1 with ac1 and so on, so
+    * the step needs no .op of its own.
     let lowest = -agc_span
-    let step_size = 2 * agc_span / (count_of_steps - 1)
-    dc VAGC $&lowest $&agc_span $&step_size
-    set sweep = $curplot
-    let vocm = (v(outp) + v(outn)) / 2
-    let idd = -i(vdd)
-
-    * one row per step; values cross plots as strings because every analysis opens a new plot
     set count = 0
     while $count < $&count_of_steps
       let v = -agc_span + 2 * agc_span * $count / (count_of_steps - 1)
       alter VAGC dc = $&v
       set vagc_text = "$&v"
-      let vo = {$sweep}.vocm[$count]
-      let id = {$sweep}.idd[$count]
+      ac lin 1 10meg 10meg
+      let next = $analyses + 1
+      set analyses = "$&next"
+      set point = op$analyses
+      let g = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+      let vo = ({$point}.v(outp) + {$point}.v(outn)) / 2
+      let id = -{$point}.i(vdd)
+      set gain_text = "$&g"
       set vocm_text = "$&vo"
       set idd_text = "$&id"
-      ac lin 1 10meg 10meg
-      let g = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-      set gain_text = "$&g"
       setplot new
       let vagc = $vagc_text
       let gain_db = $gain_text
@@ -123,6 +123,8 @@ while condition < 5
     * maximum gain is the low end of V_AGC
     alter VAGC dc = $&lowest
     ac dec 20 1meg 1g
+    let next = $analyses + 1
+    set analyses = "$&next"
     let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
     wrdata gain_bw{$suffix}.txt gain_db
   end

@@ -1,6 +1,6 @@
 * agc_stage settle bench: start-up from a 1 us supply ramp, then a 10 uA common-mode step into both outputs, at both ends of V_AGC
 .param vdd=1.2 iref=20u agc_cm=0.25 agc_span=0.5
-.param ramp=1u step_at=17u stop=20u edge=1n tick=10n step_current=10u
+.param ramp=1u step_at=17u stop=25u edge=1n tick=20n step_current=10u
 * iref_ends set by a row runs both ends of IREF's band in place of the bench's own IREF
 .param iref_ends=0 iref_low=18u iref_high=22u
 .csparam iref={iref}
@@ -27,8 +27,11 @@ XIN SRC SRC INP INN VICM 0 agc_couple
 * common-mode step into both outputs
 * VSTEP repeats its flat top every tick to the end of the run. Its breakpoints hold the time step
 * to a few ns while the loop rings. With only a 10 ns maximum step, ff, -20 C, 1.32 V read 11.8% of
-* overshoot against 9.95% with 0.2 ns steps, and 10.1% with the ticks. A maximum step that small
-* over the whole start-up would take several times as long.
+* overshoot against 9.95% with 0.2 ns steps, and 10.1% with 10 ns ticks (both on the stage before
+* the CM loop rework). 20 ns ticks read 0.3% more than 10 ns at the row's worst point (ss, 85 C,
+* 1.08 V) in 60% of the time. Ticks for only 2 us after the step read 0.9% more there, and a
+* record 5 us after the step was too short for the final value at fs with the models high, -20 C,
+* 1.08 V and 18 uA, so the ticks and the record run 8 us.
 VSTEP STEP 0 dc 0 pwl(0 0 {step_at} 0 {step_at + edge} 1 {step_at + tick} 1) r={step_at + edge}
 GSP 0 OUTP STEP 0 {step_current}
 GSN 0 OUTN STEP 0 {step_current}
@@ -104,9 +107,7 @@ while condition < 3
       wrdata settle_{$end}_op{$suffix}.txt vocm vicm idd
 
       * start-up from zero and the step. The post script takes the final values as means over the
-      * last 1 us before the step and the last 1 us of the record. The slowest step response seen
-      * was within 0.1% of its peak 1.1 us after the step, so the record ends 3 us after it. A 50 ns
-      * maximum step moved the start-up and the overshoot by under 0.01 us and 0.01% against 20 ns.
+      * last 1 us before the step and the last 1 us of the record.
       tran 2n $&stop 0 50n uic
       let vocm = (v(outp) + v(outn)) / 2
       let vicm = v(vicm)
