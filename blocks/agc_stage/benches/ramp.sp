@@ -39,10 +39,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* static output common mode over V_AGC, in the gain bench's 25 mV steps; 10 mV steps read the
-* largest distance 0.001 mV lower at sf, -20 C, 1.08 V and took twice as long
+* static output common mode over V_AGC in 50 mV steps, which the post script interpolates; 10 mV
+* steps read the largest distance 0.004 mV lower at sf, -20 C, 1.08 V and took three times as long
 let lowest = -agc_span
-dc VAGC $&lowest $&agc_span 0.025
+dc VAGC $&lowest $&agc_span 0.05
 let vocm = (v(outp) + v(outn)) / 2
 let vagc = v(vagc)
 setscale vagc
