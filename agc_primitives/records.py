@@ -78,6 +78,15 @@ def figure_name(name, label):
     return f"{stem}_{label}_{unit}"
 
 
+def by_condition(flags, compute, environ=None):
+    """The figures that compute(label) returns for each condition of the run, named for their condition."""
+    values = {}
+    for label in conditions(flags, environ):
+        for name, value in compute(label).items():
+            values[figure_name(name, label)] = value
+    return values
+
+
 def report(script, compute, decimals=3):
     """Prints the figures that compute() returns as "name = value", or the script's one-line refusal.
 

@@ -1,6 +1,6 @@
 import pytest
 
-from agc_primitives.records import MeasureError, conditions, figure_name, table_name
+from agc_primitives.records import MeasureError, by_condition, conditions, figure_name, table_name
 
 FLAGS = {"iref_ends": ["iref18", "iref22"], "cm_ends": ["cm230", "cm270"]}
 
@@ -32,3 +32,12 @@ def test_names():
     assert figure_name("gain_max_db", "") == "gain_max_db"
     assert figure_name("gain_max_db", "cm230") == "gain_max_cm230_db"
     assert figure_name("settle_us", "iref18") == "settle_iref18_us"
+
+
+def test_by_condition_names_each_condition_and_keeps_order():
+    def compute(label):
+        return {"gain_max_db": {"": 1.0, "iref18": 2.0, "iref22": 3.0}[label], "idd_ma": 0.5}
+
+    assert by_condition(FLAGS, compute, {}) == {"gain_max_db": 1.0, "idd_ma": 0.5}
+    assert by_condition(FLAGS, compute, {"SIGNOFF_IREF_ENDS": "1"}) == {
+        "gain_max_iref18_db": 2.0, "idd_iref18_ma": 0.5, "gain_max_iref22_db": 3.0, "idd_iref22_ma": 0.5}

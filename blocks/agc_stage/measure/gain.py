@@ -11,7 +11,7 @@ from scipy.interpolate import PchipInterpolator
 ROOT = Path(__file__).resolve().parents[3]
 sys.path[:0] = [str(ROOT), str(ROOT / "blocks")]
 
-from agc_primitives.records import MeasureError, conditions, figure_name, read_table, report, table_name  # noqa: E402
+from agc_primitives.records import MeasureError, by_condition, read_table, report, table_name  # noqa: E402
 
 SWEEP = "gain_sweep.txt"
 SWEEP_COLUMNS = ("vagc", "gain_db", "vocm", "idd")
@@ -100,12 +100,8 @@ def condition_figures(folder, steps, label=""):
 
 def figures(folder, steps, iref_steps, environ=None):
     """Figures of every condition that the run holds, each named for its condition."""
-    values = {}
-    for label in conditions(CONDITIONS, environ):
-        count = iref_steps if label.startswith("iref") else steps
-        for name, value in condition_figures(folder, count, label).items():
-            values[figure_name(name, label)] = value
-    return values
+    return by_condition(CONDITIONS, lambda label: condition_figures(
+        folder, iref_steps if label.startswith("iref") else steps, label), environ)
 
 
 def main(argv=None):

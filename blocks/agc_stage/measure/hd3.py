@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path[:0] = [str(ROOT), str(ROOT / "blocks")]
 
-from agc_primitives.records import MeasureError, conditions, figure_name, read_table, report, table_name  # noqa: E402
+from agc_primitives.records import MeasureError, by_condition, read_table, report, table_name  # noqa: E402
 
 RECORD = "hd3_record.txt"
 RECORD_COLUMNS = ("time", "vdiff", "vin")
@@ -100,11 +100,7 @@ def condition_figures(folder, frequency, amplitude, label=""):
 
 def figures(folder, frequency, amplitude, environ=None):
     """Figures of every condition that the run holds, each named for its condition."""
-    values = {}
-    for label in conditions(CONDITIONS, environ):
-        for name, value in condition_figures(folder, frequency, amplitude, label).items():
-            values[figure_name(name, label)] = value
-    return values
+    return by_condition(CONDITIONS, lambda label: condition_figures(folder, frequency, amplitude, label), environ)
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path[:0] = [str(ROOT), str(ROOT / "blocks")]
 
-from agc_primitives.records import MeasureError, conditions, figure_name, read_table, report, table_name  # noqa: E402
+from agc_primitives.records import MeasureError, by_condition, read_table, report, table_name  # noqa: E402
 
 # file stem of each end of the control range, and its name in messages
 ENDS = {"max_gain": "maximum gain", "min_gain": "minimum gain"}
@@ -188,11 +188,7 @@ def condition_figures(folder, ramp_end, step_at, label=""):
 
 def figures(folder, ramp_end, step_at, environ=None):
     """Figures of every condition that the run holds, each named for its condition."""
-    values = {}
-    for label in conditions(CONDITIONS, environ):
-        for name, value in condition_figures(folder, ramp_end, step_at, label).items():
-            values[figure_name(name, label)] = value
-    return values
+    return by_condition(CONDITIONS, lambda label: condition_figures(folder, ramp_end, step_at, label), environ)
 
 
 def main(argv=None):
