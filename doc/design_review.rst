@@ -750,7 +750,7 @@ on the kit's models (a fixed-gain stage with ideal sinks, MOS capacitors alone, 
 corners, a behavioural loop, a distributor pair, the stage schematic in a chain of three) and with
 the stage's own measured figures. The ordinary-operation review ran at tt, 27 C, 1.2 V only. The
 numbering follows on from the signed-off stage in a strip, and the plan was changed as each row
-says. None of these blocks is built yet, so nothing in the last column has been run. The rows stand
+says. None of these blocks is built yet, so nothing in the last column has been run but the stage's share of CI's time (finding 22). The rows stand
 until the issue that builds each block runs them, and the open items stand in ``signoff/pending``
 under each block's key (``attenuator:*``, ``fixed_gain:*``, ``bias:*``, ``detector:*`` and
 ``strip:*``).
@@ -839,7 +839,11 @@ under each block's key (``attenuator:*``, ``fixed_gain:*``, ``bias:*``, ``detect
        maximum step is 2 ns outside the HD3 record. ``.ci/run`` is timed on two cores before the
        strip lands. The stage's share is cut by fewer runs per point, never by fewer points or
        rows.
-     - Not yet run: the CI time on two cores, recorded in the notes of each landing.
+     - The stage's share only: ``.ci/run`` on a clean clone of 668685a on two cores, ``make``
+       1713 s against the 1800 s share of the primitives, the stage and the network, with every
+       row, point, sample and fault kept (stage notes, Run time). The gain deck keeps 41 steps
+       where 21 moved the linearity by a tenth of its margin, and takes 21 at the IREF ends.
+       Not yet run: the other blocks' and the strip's shares.
    * - 23
      - The integrator's current limit leaves out the distributor's gain. A PMOS distributor pair
        with 0.5 V across its loads has 2.9 to 3.8 V/V at its centre (20/1 and 100/1 pairs, 20 uA

@@ -21,7 +21,7 @@ Every bench sets the stage between the neighbours it has in a strip: its inputs 
 | ramp | `blocks/agc_stage/benches/ramp.sp` | `blocks/agc_stage/measure/ramp.py` | output CM against its static value during a 10 us V_AGC ramp |
 | interstage | `blocks/agc_couple/benches/interstage.sp` | `blocks/agc_couple/measure/interstage.py` | the network's loss, corner, plate, bias noise and capacitance |
 
-IREF is a deck parameter, and every locked row is also run at both ends of its band (18 and 22 uA). The design notes are in `blocks/agc_stage/notes.rst` and `blocks/agc_couple/notes.rst` (listed in `doc/index.rst`), the review findings in `doc/design_review.rst`.
+IREF is a deck parameter, and every locked row is also run at both ends of its band (18 and 22 uA). A row at the ends sets the deck parameter `iref_ends` (or `cm_ends` for the AGC pins' common mode), and the gain, HD3, noise and settle decks then run both ends one after the other in one run and name each figure for its end (`gain_max_iref18_db`); the post scripts read which ends a run holds from `SIGNOFF_IREF_ENDS` and `SIGNOFF_CM_ENDS` through `agc_primitives.records`. The design notes are in `blocks/agc_stage/notes.rst` and `blocks/agc_couple/notes.rst` (listed in `doc/index.rst`), the review findings in `doc/design_review.rst`.
 
 The sizing code recomputes the paper's relations for MOS from a table of the characterised devices and prints them at the 30 points of the specification (`python3 blocks/agc_stage/sizing.py`). The tables, `agc_primitives/data/device_table.csv` (currents and conductances) and `agc_primitives/data/device_noise.csv` (drain noise at 10 MHz, for the noise budget), are written by `python3 -m agc_primitives.characterise` with ngspice and are committed; their tests compare them with a fresh ngspice run.
 
@@ -35,7 +35,7 @@ The tests:
 
     make test
 
-Each command sets up its own Python environment first, so nothing needs to be installed by hand. A missing `.venv` is created with `python3 -m venv --system-site-packages` (the system's site packages are kept, so that a KLayout module installed with the system is found). Then the project is installed into it, editable and with its test extra, whenever `pyproject.toml` is newer than the last install (the stamp `.venv/.installed`), so a second run installs nothing. Every recipe runs with `.venv/bin` first on PATH, and so do the post scripts that `signoff run` starts (`python3 blocks/agc_stage/measure/gain.py`). `.ci/run` calls `make test` and `make` on a fresh clone, as CI does, and prints the pending list at the end.
+Each command sets up its own Python environment first, so nothing needs to be installed by hand. A missing `.venv` is created with `python3 -m venv --system-site-packages` (the system's site packages are kept, so that a KLayout module installed with the system is found). Then the project is installed into it, editable and with its test extra, whenever `pyproject.toml` is newer than the last install (the stamp `.venv/.installed`), so a second run installs nothing. Every recipe runs with `.venv/bin` first on PATH, and so do the post scripts that `signoff run` starts (`python3 blocks/agc_stage/measure/gain.py`). The Makefile also sets `OPENBLAS_NUM_THREADS=1` for them, as each ngspice run has one thread. `.ci/run` calls `make test` and `make` on a fresh clone, as CI does, and prints the pending list at the end.
 
 ## Tools the project needs
 
