@@ -890,4 +890,5 @@ at 0.51 to 0.56 V, inside the generator's 0.4 to 0.8 V. The AGC pins' 2.4 to 2.9
 25 kohm distributor loads, makes a pole near 0.8 MHz that takes the ripple down about 25 times, and
 the ripple is 0.27 to 0.4 mV peak to peak. Every input pin stays at or above 0.05 V at the largest
 input, so no junction is forward biased, and an off switch never sees a positive V_GS. One 8 dB
-word step settles in about 2.6 tau, and the strip's bandwidth is near 3 MHz, as the plan says.
+word step settles in about 2.6 tau, and the strip's bandwidth is near the 3 MHz that the plan gives
+(Next release: the strip, Strip rows).
