@@ -697,7 +697,7 @@ Findings at the build
 ~~~~~~~~~~~~~~~~~~~~~
 
 The built second candidate was signed off before any change (ff06e54), and three rows that it met
-on the schematic missed after extraction. These are our own findings, from that run and from the
+on the schematic missed after extraction (B1 to B3). These are our own findings, from that run and from the
 runs at the worst points in the stage notes (CM loop rework, The build). No reviewer took part.
 
 .. list-table::
@@ -739,6 +739,12 @@ runs at the worst points in the stage notes (CM loop rework, The build). No revi
      - RZ at 1.0 um and RS at 2 x 15 um per side (about 35 kohm in place of 68 kohm). A smaller
        error pair (8/1) also mended the margin but threw the ramp to 41 mV, so it was not kept.
      - cm_loop_phase_margin, 48.1 degrees at worst; ramp_cm 28.9 mV.
+   * - B4
+     - A 10 us ramp towards maximum gain from a settled minimum-gain state fails ramp_cm at sf,
+       -20 C, 1.08 V.
+     - high
+     - None yet; the stage notes state no safe ramp speed.
+     - ``review:ramp_settled_start`` in the pending list.
 
 Review of the strip plan
 ------------------------
@@ -855,8 +861,9 @@ under each block's key (``attenuator:*``, ``fixed_gain:*``, ``bias:*``, ``detect
      - The current limit is C_int x 0.1 V/us divided by the largest distributor gain over the
        corners. A 20 dB step needs only 0.06 to 0.08 V of V_AGC in the middle of a window, so the
        limit costs well under 1 us.
-     - Not yet run: the detector's agc_slew row, against the rate of the stage's ramp_cm row
-       (full range in 10 us).
+     - Not yet run: the detector's agc_slew row. The stage's 10 us ramp is not a safe reference
+       for its slew limit, because a full-range ramp in 10 us towards maximum gain from a settled
+       minimum-gain state fails the stage's ramp_cm row (finding B4).
    * - 24
      - The strip's slope is neither 84 dB/V nor constant. In a chain a stage's local slope is
        under 4 dB/V below -0.35 V, 65 to 115 dB/V from -0.25 to 0 V and under 6 dB/V above
