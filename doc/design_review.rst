@@ -697,8 +697,9 @@ Findings at the build
 ~~~~~~~~~~~~~~~~~~~~~
 
 The built second candidate was signed off before any change (ff06e54), and three rows that it met
-on the schematic missed after extraction (B1 to B3). These are our own findings, from that run and from the
-runs at the worst points in the stage notes (CM loop rework, The build). No reviewer took part.
+on the schematic missed after extraction (B1 to B3). These are our own findings, from that run and
+from the runs at the worst points in the stage notes (CM loop rework, The build). No reviewer took
+part.
 
 .. list-table::
    :header-rows: 1
